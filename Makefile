@@ -1,6 +1,6 @@
 # Sarpik build and checks
 
-CELLS := csa pz shaper baseline bias
+CELLS := csa csa_ref pz shaper baseline bias
 CORNERS := typical slow slow_hot fast
 CORNER ?= typical
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc

@@ -6,11 +6,12 @@
 XCtest cal in cap_cmim w=11.5u l=11.5u
 
 * signal path
-Xcsa vdd vss in csa_out vfb ib_csa_n ib_csa_p csa
+Xcsa vdd vss in csa_out vfb ib_csa_n pa pgr pg na ngr ng5 vxf vyf lgp csa
 Xpz csa_out pzo vfb vss pz
 Xshaper vdd vss pzo bl out ib_sh shaper
 
-* baseline, feedback gate and bias tree
+* CSA references and filters, baseline, feedback gate and bias tree
+Xcsa_ref vdd vss ib_csa_n ib_csa_p pa pgr pg na ngr ng5 vxf vyf lgp csa_ref
 Xbaseline vdd vss bl vfb ib_bl baseline
 Xbias vdd vss ibias ib_csa_n ib_csa_p ib_sh ib_bl bias
 
@@ -25,5 +26,14 @@ Xwire_ib_csa_n ib_csa_n vss cparasitic C=15f
 Xwire_ib_csa_p ib_csa_p vss cparasitic C=15f
 Xwire_ib_sh ib_sh vss cparasitic C=15f
 Xwire_ib_bl ib_bl vss cparasitic C=15f
+Xwire_pa pa vss cparasitic C=10f
+Xwire_pgr pgr vss cparasitic C=10f
+Xwire_pg pg vss cparasitic C=10f
+Xwire_na na vss cparasitic C=10f
+Xwire_ngr ngr vss cparasitic C=10f
+Xwire_ng5 ng5 vss cparasitic C=10f
+Xwire_vxf vxf vss cparasitic C=10f
+Xwire_vyf vyf vss cparasitic C=10f
+Xwire_lgp lgp vss cparasitic C=10f
 
 .ends sarpik
