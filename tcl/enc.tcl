@@ -33,27 +33,38 @@ proc enc::rms {frequencies densities} {
         }
         set previous [list $u $g]
     }
+    if {!($sum > 0 && $sum < Inf)} {
+        error "noise spectrum integrates to $sum V^2, not a positive finite power"
+    }
     return [expr {sqrt($sum)}]
 }
 
 # ENC in electrons from the rms output noise and the output peak for a known
-# charge (both in volts and coulombs, sign ignored)
+# charge (volts and coulombs). The peak is the output's excursion in the
+# direction that the charge drives it (a fall from bl for electrons), so both
+# must be positive.
 proc enc::electrons {rms peak charge} {
     variable electron
-    if {$peak == 0 || $charge == 0} {
-        error "peak and charge must both be non-zero to scale the noise"
+    foreach {name value} [list "rms noise" $rms peak $peak charge $charge] {
+        if {![string is double -strict $value] || !($value > 0 && $value < Inf)} {
+            error "$name is '$value', not a positive finite number"
+        }
     }
-    set peakPerElectron [expr {abs($peak) / (abs($charge) / $electron)}]
+    set peakPerElectron [expr {$peak / ($charge / $electron)}]
     return [expr {$rms / $peakPerElectron}]
 }
 
-# Read a wrdata noise file (frequency, onoise_spectrum) and return the
-# frequencies and densities
-proc enc::read_spectrum {path} {
+# Read a wrdata noise file and return the frequencies and the densities of
+# the named column
+proc enc::read_spectrum {path {column onoise_spectrum}} {
     set data [table::read $path "noise file"]
     set names [dict get $data names]
-    if {[llength $names] != 2} {
-        error "noise file $path must hold frequency and one density column, not '$names'"
+    if {[lindex $names 0] ne "frequency"} {
+        error "noise file $path must start with a frequency column, not '[lindex $names 0]'"
     }
-    return [list [table::column $data 0] [table::column $data 1]]
+    set index [lsearch -exact $names $column]
+    if {$index < 1} {
+        error "noise file $path has no $column column, only '[join $names { }]'"
+    }
+    return [list [table::column $data 0] [table::column $data $index]]
 }

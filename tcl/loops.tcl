@@ -4,7 +4,8 @@ source [file join [file dirname [info script]] table.tcl]
 source [file join [file dirname [info script]] ngspice.tcl]
 source [file join [file dirname [info script]] tian.tcl]
 
-# Read the loop list: name, subcircuit, instance path, net, instance, pin
+# Read the loop list: name, subcircuit, instance path, break terminal, model,
+# drain, gate and source nets
 proc read_loops {path} {
     set channel [open $path r]
     set loops {}
@@ -13,9 +14,13 @@ proc read_loops {path} {
         if {$line eq "" || [string index $line 0] eq "#"} {
             continue
         }
-        if {[llength $line] != 6} {
+        if {[llength $line] != 8} {
             close $channel
-            error "loop list $path: '$line' needs six fields"
+            error "loop list $path: '$line' needs eight fields"
+        }
+        if {[lindex $line 3] ni {drain gate source}} {
+            close $channel
+            error "loop list $path: '$line' breaks at '[lindex $line 3]', not at a drain, gate or source"
         }
         lappend loops $line
     }
@@ -34,9 +39,17 @@ set fixture [ngspice::expand [file join $root benches fixture.inc] $root]
 set vdd [ngspice::env SIGNOFF_VDD]
 
 foreach loop [read_loops [file join $root benches loops.txt]] {
-    lassign $loop name subckt path net instance pin
-    puts "loop $name: net $net broken at pin $pin of $instance in $subckt"
+    lassign $loop name subckt path terminal model drain gate source
+
+    # find the device by its nets, then break the net on its terminal
+    set terminals [dict create drain $drain gate $gate source $source]
+    set net [dict get $terminals $terminal]
+    set device [tian::find_device $netlist $subckt $model $terminals]
+    set instance [dict get $device instance]
+    set pin [dict get $device pins $terminal]
+    puts "loop $name: net $net broken at the $terminal of $instance ($model $drain $gate $source) in $subckt"
     set cells [tian::break_net $netlist $subckt $net $instance $pin tian]
+
     set body [join [list $header $cells $fixture "Vdd vdd 0 $vdd" "Vcal calsrc 0 dc 0.9"] "\n"]
     set result [tian::measure $work $name $body $path $net]
     puts [format "%s_pm_deg = %.2f" $name [dict get $result margin]]

@@ -51,11 +51,26 @@ proc pulses::integral {times values t0 t1} {
     return $sum
 }
 
+# Fail unless the window from t0 to t1 lies inside the record, because the
+# integral clips at the ends of the record and would read short
+proc pulses::inside {times t0 t1 what} {
+    if {[llength $times] < 2} {
+        error "$what needs a record of two or more samples"
+    }
+    set first [lindex $times 0]
+    set last [lindex $times end]
+    if {$t0 < $first || $t1 > $last} {
+        error [format "%s: window from %.6g to %.6g s is not inside the record from %.6g to %.6g s" \
+            $what $t0 $t1 $first $last]
+    }
+}
+
 # Time average from t0 to t1
 proc pulses::average {times values t0 t1} {
     if {$t1 <= $t0} {
         error "average over an empty window from $t0 to $t1"
     }
+    pulses::inside $times $t0 $t1 average
     return [expr {[pulses::integral $times $values $t0 $t1] / ($t1 - $t0)}]
 }
 
@@ -126,6 +141,8 @@ proc pulses::measure {times source output capacitance {window 2e-6}} {
         lassign $edge start end
         set middle [expr {0.5 * ($start + $end)}]
         set step [expr {[pulses::at $times $source $start] - [pulses::at $times $source $end]}]
+        pulses::inside $times [expr {$start - $window}] [expr {$start + $window}] \
+            [format "pulse at %.6g s" $middle]
         set baseline [pulses::average $times $output [expr {$start - $window}] [expr {$start - 2e-8}]]
         lassign [pulses::minimum $times $output $start [expr {$start + $window}]] peakTime peakValue
         lappend results [dict create time $middle charge [expr {$capacitance * $step}] \

@@ -30,6 +30,82 @@ proc tian::nodes {tokens} {
     return [lrange $body 0 [expr {$end - 2}]]
 }
 
+# Find the one MOS device inside subckt whose model and terminal nets match.
+# Terminals is a dict of drain, gate, source and bulk nets, any of them left
+# out. Drain and source match either way round, because an extraction names
+# them by position in the layout. Returns a dict with the instance name and
+# the pin number of each terminal.
+proc tian::find_device {text subckt model terminals} {
+    set positions {drain 1 gate 2 source 3 bulk 4}
+    foreach terminal [dict keys $terminals] {
+        if {![dict exists $positions $terminal]} {
+            error "device pattern has terminal '$terminal', not one of drain, gate, source, bulk"
+        }
+    }
+    set described {}
+    dict for {terminal net} $terminals {
+        lappend described "$terminal $net"
+    }
+    set pattern "$model ([join $described {, }])"
+
+    set inside 0
+    set seen 0
+    set matches {}
+    foreach line [tian::join_lines $text] {
+        # take "w = 1u" as one parameter
+        regsub -all {\s*=\s*} $line "=" line
+        set tokens [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $tokens 0]]
+        if {$first eq ".subckt" && [string equal -nocase [lindex $tokens 1] $subckt]} {
+            set inside 1
+            set seen 1
+            continue
+        }
+        if {$first eq ".ends"} {
+            set inside 0
+            continue
+        }
+        if {!$inside || $first eq "" || [string index $first 0] in {* . $ ;}} {
+            continue
+        }
+        set nodes [tian::nodes $tokens]
+        set name [lindex $tokens [expr {[llength $nodes] + 1}]]
+        if {[llength $nodes] != 4 || ![string equal -nocase $name $model]} {
+            continue
+        }
+
+        # try drain and source as written, then swapped
+        foreach order {{drain 1 gate 2 source 3 bulk 4} {drain 3 gate 2 source 1 bulk 4}} {
+            set match 1
+            dict for {terminal net} $terminals {
+                set pin [dict get $order $terminal]
+                if {![string equal -nocase [lindex $nodes [expr {$pin - 1}]] $net]} {
+                    set match 0
+                    break
+                }
+            }
+            if {$match} {
+                lappend matches [dict create instance [lindex $tokens 0] pins $order]
+                break
+            }
+        }
+    }
+    if {!$seen} {
+        error "no subcircuit $subckt was found in the netlist"
+    }
+    if {[llength $matches] == 0} {
+        error "subcircuit $subckt has no device $pattern"
+    }
+    if {[llength $matches] > 1} {
+        set names {}
+        foreach match $matches {
+            lappend names [dict get $match instance]
+        }
+        error "subcircuit $subckt has [llength $matches] devices $pattern, not one: [join $names {, }]"
+    }
+    return [lindex $matches 0]
+}
+
 # Break net inside subcircuit at one pin of one instance. The pin moves to a
 # new load-side net, and a probe (voltage source from the driver side to the
 # load side, current source into the driver side) joins the two. Returns the

@@ -8,14 +8,13 @@ source [file join [file dirname [info script]] .. tcl pulses.tcl]
 # 1 fC through 200 fF, and out falls as a CR-RC pulse of peak A/e
 # at tau = 90 ns after the middle of the edge. Samples are 7 ns apart, so
 # the peak falls between two of them, with the edge's corners added as a
-# simulator's breakpoints would be.
-proc crrc_record {amplitude tau} {
+# simulator's breakpoints would be. The record runs to 14 us unless told.
+proc crrc_record {amplitude tau {edge 10e-6} {length 14e-6}} {
     set times {}
     set source {}
     set output {}
-    set edge 10e-6
     set grid {}
-    for {set t 0.0} {$t < 14e-6} {set t [expr {$t + 7e-9}]} {
+    for {set t 0.0} {$t < $length} {set t [expr {$t + 7e-9}]} {
         lappend grid $t
     }
     lappend grid [expr {$edge - 1e-12}] $edge [expr {$edge + 5e-9 - 1e-12}] [expr {$edge + 5e-9}]
@@ -57,6 +56,28 @@ test pulses-charge {the step through the test capacitance gives the charge} -bod
     set result [lindex [pulses::measure $times $source $output 200e-15] 0]
     format %.3f [expr {[dict get $result charge] * 1e15}]
 } -result 1.000
+
+test pulses-average-ramp {the average of a ramp over a window inside the record is its middle value} -body {
+    pulses::average {0 1e-6 2e-6 3e-6 4e-6} {0 1 2 3 4} 0.5e-6 3e-6
+} -result 1.75
+
+test pulses-average-early {a window that starts before the record fails} -body {
+    pulses::average {1e-6 2e-6 3e-6} {0.45 0.45 0.45} 0 2e-6
+} -returnCodes error -result "average: window from 0 to 2e-06 s is not inside the record from 1e-06 to 3e-06 s"
+
+test pulses-average-late {a window that ends after the record fails} -body {
+    pulses::average {0 1e-6 2e-6} {0.45 0.45 0.45} 1e-6 3e-6
+} -returnCodes error -result "average: window from 1e-06 to 3e-06 s is not inside the record from 0 to 2e-06 s"
+
+test pulses-early-edge {a pulse 1 us into the record leaves no room for its baseline and fails} -body {
+    lassign [crrc_record 0.0027183 90e-9 1e-6 5e-6] times source output
+    pulses::measure $times $source $output 200e-15
+} -returnCodes error -result "pulse at 1.0025e-06 s: window from -1e-06 to 3e-06 s is not inside the record from 0 to 4.998e-06 s"
+
+test pulses-short-record {a record that ends 1 us after the edge fails} -body {
+    lassign [crrc_record 0.0027183 90e-9 10e-6 11e-6] times source output
+    pulses::measure $times $source $output 200e-15
+} -returnCodes error -result "pulse at 1.00025e-05 s: window from 8e-06 to 1.2e-05 s is not inside the record from 0 to 1.0997e-05 s"
 
 test pulses-edges {rising ramps are not taken for pulses} -body {
     pulses::edges {0 1e-6 1.005e-6 2e-6 50e-6 51e-6 51.005e-6} {0.9 0.9 0.8 0.8 0.9 0.9 0.85}

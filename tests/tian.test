@@ -7,22 +7,32 @@ source [file join $here .. tcl table.tcl]
 source [file join $here .. tcl ngspice.tcl]
 source [file join $here .. tcl tian.tcl]
 set cells [ngspice::read_file [file join $here cases loop_cells.spice]]
+set flat [ngspice::read_file [file join $here cases flat_cells.spice]]
 
-# Closed form of the test loop: gm Ra / (1 + s Ra Ca) times gm Ry / (1 + s Ry Cy),
-# with Ry = 10 kOhm and Cy = 2.5 pF where the two halves of net y meet
-proc expected_margin {} {
+# Crossover and phase margin of dc / ((1 + s tau1) (1 + s tau2))
+proc two_pole_margin {dc tau1 tau2} {
     set pi [expr {acos(-1)}]
     set low 1e3
     set high 1e10
     for {set i 0} {$i < 200} {incr i} {
         set f [expr {sqrt($low * $high)}]
         set w [expr {2 * $pi * $f}]
-        set m [expr {1000.0 / hypot(1, $w * 1e-7) / hypot(1, $w * 2.5e-8)}]
+        set m [expr {$dc / hypot(1, $w * $tau1) / hypot(1, $w * $tau2)}]
         if {$m > 1} { set low $f } else { set high $f }
     }
     set w [expr {2 * $pi * $low}]
-    set phase [expr {-(atan($w * 1e-7) + atan($w * 2.5e-8)) * 180 / $pi}]
+    set phase [expr {-(atan($w * $tau1) + atan($w * $tau2)) * 180 / $pi}]
     return [list $low [expr {180 + $phase}]]
+}
+
+# Closed form of the test loop: gm Ra / (1 + s Ra Ca) times gm Ry / (1 + s Ry Cy),
+# with gm = 1 mS, Ra = 100 kOhm and Ca = 1 pF. Net y holds 10 kOhm and 2.5 pF
+# on the driver side and the stage's 20 kOhm and 0.5 pF input load, so
+# Ry = 6.67 kOhm and Cy = 3 pF with the loop closed.
+proc loaded_loop {} {
+    set ry [expr {1.0 / (1.0 / 10e3 + 1.0 / 20e3)}]
+    set dc [expr {1e-3 * 100e3 * 1e-3 * $ry}]
+    return [list $dc {*}[two_pole_margin $dc 1e-7 [expr {$ry * 3e-12}]]]
 }
 
 test tian-break {the load pin moves to a new net and the probe is added} -body {
@@ -45,6 +55,55 @@ test tian-missing-subckt {a subcircuit that is not there fails} -body {
     tian::break_net $cells csa y Xforward 1 tian
 } -returnCodes error -result "no subcircuit csa holding Xforward was found in the netlist"
 
+test tian-find-schematic {a schematic device is found by its model and nets} -body {
+    set text ".subckt csa vdd vss in csa_out vfb
+XMf csa_out vfb in vss sg13_lv_nmos w=0.5u l=2u ng=1 m=1
+XM1 fold in vss vss sg13_lv_nmos w=250u l=0.13u ng=25 m=1
+.ends"
+    tian::find_device $text csa sg13_lv_nmos {drain fold gate in source vss}
+} -result {instance XM1 pins {drain 1 gate 2 source 3 bulk 4}}
+
+test tian-find-flat {a renumbered device written across two lines with drain and source swapped is found} -body {
+    tian::find_device $flat csa sg13_lv_nmos {drain fold gate in source vss}
+} -result {instance X0 pins {drain 3 gate 2 source 1 bulk 4}}
+
+test tian-find-spaced {parameters written with spaces round '=' do not hide the model} -body {
+    dict get [tian::find_device $flat csa SG13_LV_NMOS {drain xn gate fa source vss}] instance
+} -result M6
+
+test tian-find-break {the gate of the found device moves to the load side} -body {
+    set device [tian::find_device $flat csa sg13_lv_nmos {drain fold gate in source vss}]
+    set edited [tian::break_net $flat csa in [dict get $device instance] \
+        [dict get $device pins gate] tian]
+    list [regexp -line {^X0 vss in_tian_load fold vss sg13_lv_nmos w=10u l=0.13u ng=25 ad=0 } $edited] \
+        [regexp -line {^X5 in vfb csa_out vss } $edited] \
+        [regexp -line {^Vtian in in_tian_load dc 0 ac 1$} $edited]
+} -result {1 1 1}
+
+test tian-find-none {a pattern that matches no device fails} -body {
+    tian::find_device $flat csa sg13_lv_nmos {drain fold gate in source vdd}
+} -returnCodes error -result "subcircuit csa has no device sg13_lv_nmos (drain fold, gate in, source vdd)"
+
+test tian-find-wrong-model {the nets of a PMOS do not match an NMOS} -body {
+    tian::find_device $flat csa sg13_lv_nmos {drain csa_out gate g3 source fold}
+} -returnCodes error -result "subcircuit csa has no device sg13_lv_nmos (drain csa_out, gate g3, source fold)"
+
+test tian-find-two {a pattern that matches two devices fails and names them} -body {
+    tian::find_device $flat csa sg13_lv_pmos {drain fold gate pg source vdd}
+} -returnCodes error -result "subcircuit csa has 2 devices sg13_lv_pmos (drain fold, gate pg, source vdd), not one: X1, X2"
+
+test tian-find-other-subckt {a device in another subcircuit is not taken} -body {
+    tian::find_device $flat csa sg13_lv_nmos {drain ga gate vg source tail}
+} -returnCodes error -match glob -result "subcircuit csa has no device *"
+
+test tian-find-missing-subckt {a subcircuit that is not there fails} -body {
+    tian::find_device $flat pz sg13_lv_nmos {gate in}
+} -returnCodes error -result "no subcircuit pz was found in the netlist"
+
+test tian-find-bad-terminal {an unknown terminal name fails} -body {
+    tian::find_device $flat csa sg13_lv_nmos {collector fold}
+} -returnCodes error -match glob -result "device pattern has terminal 'collector'*"
+
 test tian-two-pole {a synthetic two-pole loop gives its closed-form margin} -body {
     set pi [expr {acos(-1)}]
     set frequencies {}
@@ -59,11 +118,34 @@ test tian-two-pole {a synthetic two-pole loop gives its closed-form margin} -bod
         lappend gains [tian::div {1000.0 0.0} [tian::mul $a $b]]
     }
     set result [tian::margin $frequencies $gains]
-    lassign [expected_margin] fc pm
+    lassign [two_pole_margin 1000.0 1e-7 2.5e-8] fc pm
     list [expr {abs([dict get $result margin] - $pm) < 0.5}] \
         [expr {abs([dict get $result crossover] / $fc - 1) < 0.02}] \
         [format %.1f [dict get $result dc_db]]
 } -result {1 1 60.0}
+
+# A bilateral loop broken between x and y: gm = 1 mS from vy sinks current
+# from x, Ga = 10 uS from x to ground, Gl = 10 uS from y to ground and the
+# reverse path Gr = 100 uS from x to y. With the currents into the two-port,
+# Y11 = Ga + Gr, Y12 = gm - Gr, Y21 = -Gr and Y22 = Gl + Gr, and the loop gain
+# is T = (Y12 + Y21) / (Y11 + Y22) = (gm - 2 Gr) / (Ga + Gl + 2 Gr) = 40/11.
+# With 1 V in the probe, vx = vy + 1 and Ga vx + (gm + Gl) vy = 0, and the
+# probe carries i1 = Gl vy - Gr into y. With 1 A into x and the probe at
+# 0 V, vx = vy = 1 / (Ga + gm + Gl) and i2 = Gl vy.
+test tian-bilateral {a resistive loop with a reverse path gives its closed-form gain} -body {
+    set gm 1e-3
+    set ga 1e-5
+    set gl 1e-5
+    set gr 1e-4
+    set total [expr {$ga + $gm + $gl}]
+    set vy1 [expr {-$ga / $total}]
+    set v1 [expr {($gm + $gl) / $total}]
+    set i1 [expr {$gl * $vy1 - $gr}]
+    set v2 [expr {1.0 / $total}]
+    set i2 [expr {$gl * $v2}]
+    lassign [tian::loop_gain [list $v1 0] [list $i1 0] [list $v2 0] [list $i2 0]] re im
+    list [format %.6f $re] [format %.6f $im] [format %.6f [expr {40.0 / 11}]]
+} -result {3.636364 0.000000 3.636364}
 
 test tian-positive-feedback {a loop that starts near 180 degrees fails} -body {
     tian::margin {1 10 100} {{-10 0} {-5 -1} {-0.5 -0.5}}
@@ -73,16 +155,23 @@ test tian-no-crossing {a loop that never falls to unity fails} -body {
     tian::margin {1 10 100} {{10 0} {9 -1} {8 -2}}
 } -returnCodes error -match glob -result "*never falls below unity*"
 
-test tian-ngspice {ngspice probe runs on the test loop give its closed-form margin} -body {
-    set work [makeDirectory tian_run]
+# The load on the break draws current from the probe, so the current run,
+# the direction of the injector and the sign of i(vtian) all reach the
+# result. A reversed injector or a flipped i(vtian) reads 66.0 dB and 9.0 deg.
+test tian-ngspice {ngspice probe runs on the loaded test loop give its closed-form gain and margin} -setup {
+    set work [file join $here .. build tests tian_run]
+    file delete -force $work
+    file mkdir $work
+} -body {
     set body [join [list [tian::break_net $cells loop y Xforward 1 tian] "Xdut top loop"] "\n"]
     set result [tian::measure $work test $body xdut y tian "dec 20 1e3 1e10"]
-    lassign [expected_margin] fc pm
-    list [expr {abs([dict get $result margin] - $pm) < 0.5}] \
+    lassign [loaded_loop] dc fc pm
+    list [expr {abs([dict get $result margin] - $pm) < 0.2}] \
         [expr {abs([dict get $result crossover] / $fc - 1) < 0.02}] \
+        [expr {abs([dict get $result dc_db] - 20 * log10($dc)) < 0.01}] \
         [format %.1f [dict get $result dc_db]]
 } -cleanup {
-    removeDirectory tian_run
-} -result {1 1 60.0}
+    file delete -force $work
+} -result {1 1 1 56.5}
 
 cleanupTests

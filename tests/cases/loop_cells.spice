@@ -2,6 +2,9 @@
 
 .subckt stage in out
 G1 0 out in 0 1m
+* input load, which stays with the pin when net y is broken there
+Rin in 0 20k
+Cin in 0 0.5p
 R1 out 0 100k
 C1 out 0 1p
 .ends stage
