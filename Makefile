@@ -4,10 +4,12 @@ CELLS := csa csa_ref pz shaper baseline bias
 CORNERS := typical slow slow_hot fast
 CORNER ?= typical
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= /opt/eda/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 NETLISTS := $(CELLS:%=build/%.spice)
 
-.PHONY: netlist sim enc test check clean
+.PHONY: netlist layout extract sim enc test check clean
 
 netlist: $(NETLISTS)
 
@@ -17,6 +19,25 @@ build/%.spice: cells/%.sch
 	xschem -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' \
 	  --rcfile $(XSCHEMRC) -o build -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist $@ has no .subckt $*"; rm -f $@; exit 1; }
+
+# Drawn CSA core; Magic writes rppd without EXTBlock, so extblock.py adds it
+layout: build/layout/csa.gds
+
+build/layout/csa.gds: layout/csa.tcl layout/extblock.py build/csa.spice
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/csa.tcl < /dev/null > build/layout/magic.log 2>&1
+	@! grep -i 'error' build/layout/magic.log || { rm -f $@; exit 1; }
+	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
+	$(PYTHON_EXE) layout/extblock.py $@
+
+# DRC, LVS and csa_gain on the extracted core, then the ENC of the whole
+# channel around it
+extract: layout netlist
+	signoff run signoff/csa.toml
+	signoff sim signoff/sarpik.toml enc
+	@for corner in $(CORNERS); do \
+	  echo "== $$corner"; cat build/signoff/sarpik.sim.enc/spec/enc/$$corner/post.log; \
+	done
 
 sim:
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; \
@@ -29,10 +50,33 @@ enc: netlist
 	signoff sim signoff/sarpik.toml enc --corner typical
 	@cat build/signoff/sarpik.sim.enc/spec/enc/typical/post.log
 
+# Margins over Vdsat of the held devices at each corner, from the schematic
+.PHONY: op crossings
+op: netlist
+	@mkdir -p build/op; status=0; for corner in $(CORNERS); do \
+	  echo "== op $$corner"; \
+	  signoff sim signoff/sarpik.toml op --corner $$corner --schematic \
+	    --out build/op/$$corner > build/op/$$corner.log 2>&1 || status=1; \
+	  grep -h ' = ' build/op/$$corner/spec/op/$$corner/command.log || status=1; \
+	  tail -n 2 build/op/$$corner.log; \
+	done; exit $$status
+
+# Crossings of the specification's ranges that the locked corners leave out,
+# one bench and one corner a run, on the schematic; CI does not run them
+crossings: netlist
+	@status=0; for corner in ss_1v32_cold ff_1v08_hot ff_1v08_cold sf_1v08_hot \
+	    sf_1v08_cold fs_1v08_hot fs_1v08_cold ss_bcs ff_wcs; do \
+	  for bench in op csa_gain loops undershoot; do \
+	    echo "== $$bench $$corner"; \
+	    signoff sim crossings/sarpik_crossings.toml $$bench --corner $$corner \
+	      --schematic --samples 0 --out build/crossings/$$bench.$$corner || status=1; \
+	  done; \
+	done; exit $$status
+
 test:
 	tclsh tests/all.tcl
 
-check: test netlist
+check: test netlist layout
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || status=1; \

@@ -20,12 +20,12 @@ C {iopin.sym} 1320 -180 0 0 {name=p12 lab=ng5}
 C {iopin.sym} 1440 -180 0 0 {name=p13 lab=vxf}
 C {iopin.sym} 1560 -180 0 0 {name=p14 lab=vyf}
 C {iopin.sym} 1680 -180 0 0 {name=p15 lab=lgp}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 100 0 0 {name=M1 w=250u l=0.13u ng=25 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 100 0 0 {name=M1 w=175u l=0.13u ng=26 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 70 0 1 {name=l1 sig_type=std_logic lab=fold}
 C {lab_pin.sym} 120 130 0 1 {name=l2 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 80 100 0 0 {name=l3 sig_type=std_logic lab=in}
 C {lab_pin.sym} 120 100 0 1 {name=l4 sig_type=std_logic lab=vss}
-T {fixed input device: 1.0 mA, 40 uA per 10 um finger} 160 140 0 0 0.2 0.2 {}
+T {input device: 1.0 mA at 5.7 uA/um, 26 fingers for vss at both ends; its Vgs lifts csa_out so M4 and M5 stay saturated at fast} 160 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 100 0 0 {name=M2_1 w=153.2u l=0.8u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 70 0 1 {name=l5 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 540 130 0 1 {name=l6 sig_type=std_logic lab=fold}
@@ -154,42 +154,42 @@ C {lab_pin.sym} 1800 910 0 1 {name=l86 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1760 880 0 0 {name=l87 sig_type=std_logic lab=fa}
 C {lab_pin.sym} 1800 880 0 1 {name=l88 sig_type=std_logic lab=vss}
 T {short, sinks both branches: Vgs between the limits of MLFN at slow and MFN at fast} 1840 920 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2200 880 0 0 {name=MBP w=1u l=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 880 0 0 {name=MBP w=1u l=0.3u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2220 850 0 1 {name=l89 sig_type=std_logic lab=xp}
 C {lab_pin.sym} 2220 910 0 1 {name=l90 sig_type=std_logic lab=g4}
 C {lab_pin.sym} 2180 880 0 0 {name=l91 sig_type=std_logic lab=src4}
 C {lab_pin.sym} 2220 880 0 1 {name=l92 sig_type=std_logic lab=vdd}
-T {Vsg above Vgs(M4) by a Vdsat, L 0.3 for booster gain} 2260 920 0 0 0.2 0.2 {}
+T {Vsg above Vgs(M4) by a Vdsat, L 0.3 for booster gain, two fingers for the common-centroid pair with MFP} 2260 920 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 1140 0 0 {name=MLBP w=4u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 1110 0 1 {name=l93 sig_type=std_logic lab=nlb}
 C {lab_pin.sym} 120 1170 0 1 {name=l94 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 80 1140 0 0 {name=l95 sig_type=std_logic lab=ngr}
 C {lab_pin.sym} 120 1140 0 1 {name=l96 sig_type=std_logic lab=vss}
 T {5 uA load, half of M5R} 160 1180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 1140 0 0 {name=MLBPC w=5u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 1140 0 0 {name=MLBPC w=3.5u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 1110 0 1 {name=l97 sig_type=std_logic lab=g4}
 C {lab_pin.sym} 540 1170 0 1 {name=l98 sig_type=std_logic lab=nlb}
 C {lab_pin.sym} 500 1140 0 0 {name=l99 sig_type=std_logic lab=ibn}
 C {lab_pin.sym} 540 1140 0 1 {name=l100 sig_type=std_logic lab=vss}
-T {cascode, half of MNC: raises the booster gain} 580 1180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 940 1140 0 0 {name=MFP w=1u l=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {cascode, raises the booster gain; narrow so that MLBP and MLBPC share g4 at fast} 580 1180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 940 1140 0 0 {name=MFP w=1u l=0.3u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 960 1110 0 1 {name=l101 sig_type=std_logic lab=xp}
 C {lab_pin.sym} 960 1170 0 1 {name=l102 sig_type=std_logic lab=fp}
 C {lab_pin.sym} 920 1140 0 0 {name=l103 sig_type=std_logic lab=vyf}
 C {lab_pin.sym} 960 1140 0 1 {name=l104 sig_type=std_logic lab=vdd}
-T {matched to MBP at 5 uA, so src4 sits at Vy} 1000 1180 0 0 0.2 0.2 {}
+T {matched to MBP at 5 uA, so src4 sits at Vy; drawn interleaved with MBP} 1000 1180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1360 1140 0 0 {name=MLFP w=3.4u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1380 1110 0 1 {name=l105 sig_type=std_logic lab=fp}
 C {lab_pin.sym} 1380 1170 0 1 {name=l106 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1340 1140 0 0 {name=l107 sig_type=std_logic lab=ngr}
 C {lab_pin.sym} 1380 1140 0 1 {name=l108 sig_type=std_logic lab=vss}
 T {4 uA feed, trimmed so src4 sits at Vy} 1420 1180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1780 1140 0 0 {name=MFBP w=0.15u l=0.18u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1780 1140 0 0 {name=MFBP w=0.15u l=0.22u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1800 1110 0 1 {name=l109 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1800 1170 0 1 {name=l110 sig_type=std_logic lab=xp}
 C {lab_pin.sym} 1760 1140 0 0 {name=l111 sig_type=std_logic lab=fp}
 C {lab_pin.sym} 1800 1140 0 1 {name=l112 sig_type=std_logic lab=vdd}
-T {narrow: Vsg between the follower limits at slow and at fast} 1840 1180 0 0 0.2 0.2 {}
+T {narrow, L 0.22 for more Vsg: keeps MFP near saturation at fast, so src4 stays near Vy} 1840 1180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2200 1140 0 0 {name=M2R w=15u l=0.8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2220 1110 0 1 {name=l113 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2220 1170 0 1 {name=l114 sig_type=std_logic lab=pa}
@@ -210,7 +210,22 @@ C {sg13g2_pr/rppd.sym} 1360 2960 0 0 {name=RSFN w=10.5u l=76.5u model=rppd body=
 C {lab_pin.sym} 1360 2930 0 1 {name=l205 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1360 2990 0 1 {name=l206 sig_type=std_logic lab=sfn}
 T {1.9 kOhm, RPC/10.5: degenerates MLFN} 1420 3000 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1780 2960 0 0 {name=CBN model=cap_cmim w=70.7u l=70.7u m=1 spiceprefix=X}
-C {lab_pin.sym} 1780 2930 0 1 {name=l207 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1780 2990 0 1 {name=l208 sig_type=std_logic lab=g3}
-T {7.5 pF: holds the boost_p crossover near 15 MHz for phase margin} 1840 3000 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1780 2960 0 0 {name=CBN1 model=cap_cmim w=28.7u l=28.7u m=1 spiceprefix=X}
+C {lab_pin.sym} 1780 2930 0 1 {name=lCBN1a sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1780 2990 0 1 {name=lCBN1b sig_type=std_logic lab=g3}
+C {sg13g2_pr/cap_cmim.sym} 1890 2960 0 0 {name=CBN2 model=cap_cmim w=28.7u l=28.7u m=1 spiceprefix=X}
+C {lab_pin.sym} 1890 2930 0 1 {name=lCBN2a sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1890 2990 0 1 {name=lCBN2b sig_type=std_logic lab=g3}
+C {sg13g2_pr/cap_cmim.sym} 2000 2960 0 0 {name=CBN3 model=cap_cmim w=28.7u l=28.7u m=1 spiceprefix=X}
+C {lab_pin.sym} 2000 2930 0 1 {name=lCBN3a sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2000 2990 0 1 {name=lCBN3b sig_type=std_logic lab=g3}
+C {sg13g2_pr/cap_cmim.sym} 1780 3070 0 0 {name=CBN4 model=cap_cmim w=28.7u l=28.7u m=1 spiceprefix=X}
+C {lab_pin.sym} 1780 3040 0 1 {name=lCBN4a sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1780 3100 0 1 {name=lCBN4b sig_type=std_logic lab=g3}
+C {sg13g2_pr/cap_cmim.sym} 1890 3070 0 0 {name=CBN5 model=cap_cmim w=28.7u l=28.7u m=1 spiceprefix=X}
+C {lab_pin.sym} 1890 3040 0 1 {name=lCBN5a sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1890 3100 0 1 {name=lCBN5b sig_type=std_logic lab=g3}
+C {sg13g2_pr/cap_cmim.sym} 2000 3070 0 0 {name=CBN6 model=cap_cmim w=28.7u l=28.7u m=1 spiceprefix=X}
+C {lab_pin.sym} 2000 3040 0 1 {name=lCBN6a sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2000 3100 0 1 {name=lCBN6b sig_type=std_logic lab=g3}
+T {7.5 pF in six plates within the 30 um limit of the kit's MIM generator: holds the boost_p crossover near 15 MHz for phase margin} 1840 3180 0 0 0.2 0.2 {}

@@ -44,11 +44,12 @@ foreach loop [read_loops [file join $root benches loops.txt]] {
     # find the device by its nets, then break the net on its terminal
     set terminals [dict create drain $drain gate $gate source $source]
     set net [dict get $terminals $terminal]
-    set device [tian::find_device $netlist $subckt $model $terminals]
-    set instance [dict get $device instance]
-    set pin [dict get $device pins $terminal]
-    puts "loop $name: net $net broken at the $terminal of $instance ($model $drain $gate $source) in $subckt"
-    set cells [tian::break_net $netlist $subckt $net $instance $pin tian]
+    set breaks {}
+    foreach finger [tian::find_device $netlist $subckt $model $terminals] {
+        lappend breaks [list [dict get $finger instance] [dict get $finger pins $terminal]]
+    }
+    puts "loop $name: net $net broken at the $terminal of [llength $breaks] finger(s) ($model $drain $gate $source) in $subckt"
+    set cells [tian::break_net $netlist $subckt $net $breaks tian]
 
     set body [join [list $header $cells $fixture "Vdd vdd 0 $vdd" "Vcal calsrc 0 dc 0.9"] "\n"]
     set result [tian::measure $work $name $body $path $net]

@@ -30,11 +30,12 @@ proc tian::nodes {tokens} {
     return [lrange $body 0 [expr {$end - 2}]]
 }
 
-# Find the one MOS device inside subckt whose model and terminal nets match.
-# Terminals is a dict of drain, gate, source and bulk nets, any of them left
-# out. Drain and source match either way round, because an extraction names
-# them by position in the layout. Returns a dict with the instance name and
-# the pin number of each terminal.
+# Find a MOS inside a subcircuit by its model and the nets on its terminals
+# (a dict of drain, gate, source and optionally bulk). An extracted netlist
+# writes one line for each finger, so every match on the same nets, bulk and
+# length is taken as a finger of one device; matches that differ in length
+# or bulk are more than one device, and fail. Returns a list of dicts with
+# the instance and its pin numbers.
 proc tian::find_device {text subckt model terminals} {
     set positions {drain 1 gate 2 source 3 bulk 4}
     foreach terminal [dict keys $terminals] {
@@ -73,6 +74,12 @@ proc tian::find_device {text subckt model terminals} {
         if {[llength $nodes] != 4 || ![string equal -nocase $name $model]} {
             continue
         }
+        set length ""
+        foreach token $tokens {
+            if {[regexp -nocase {^l=(\S+)$} $token -> length]} {
+                break
+            }
+        }
 
         # try drain and source as written, then swapped
         foreach order {{drain 1 gate 2 source 3 bulk 4} {drain 3 gate 2 source 1 bulk 4}} {
@@ -85,7 +92,8 @@ proc tian::find_device {text subckt model terminals} {
                 }
             }
             if {$match} {
-                lappend matches [dict create instance [lindex $tokens 0] pins $order]
+                lappend matches [dict create instance [lindex $tokens 0] pins $order \
+                    length $length bulk [lindex $nodes 3]]
                 break
             }
         }
@@ -96,38 +104,50 @@ proc tian::find_device {text subckt model terminals} {
     if {[llength $matches] == 0} {
         error "subcircuit $subckt has no device $pattern"
     }
-    if {[llength $matches] > 1} {
-        set names {}
-        foreach match $matches {
-            lappend names [dict get $match instance]
+    set first [lindex $matches 0]
+    foreach match $matches {
+        if {[dict get $match length] ne [dict get $first length] ||
+                ![string equal -nocase [dict get $match bulk] [dict get $first bulk]]} {
+            set names {}
+            foreach other $matches {
+                lappend names "[dict get $other instance] (l=[dict get $other length], bulk [dict get $other bulk])"
+            }
+            error "subcircuit $subckt has [llength $matches] devices $pattern that differ in length or bulk, so the pattern names more than one device: [join $names {, }]"
         }
-        error "subcircuit $subckt has [llength $matches] devices $pattern, not one: [join $names {, }]"
     }
-    return [lindex $matches 0]
+    return $matches
 }
 
-# Break net inside subcircuit at one pin of one instance. The pin moves to a
-# new load-side net, and a probe (voltage source from the driver side to the
+# Break net inside subcircuit at one pin of each listed instance (a list of
+# {instance pin} pairs, the fingers of one device). The pins move to a new
+# load-side net, and a probe (voltage source from the driver side to the
 # load side, current source into the driver side) joins the two. Returns the
 # edited netlist text.
-proc tian::break_net {text subckt net instance pin tag} {
+proc tian::break_net {text subckt net breaks tag} {
     set out {}
     set inside 0
-    set found 0
+    set found {}
     set loadNet "${net}_${tag}_load"
+    set pins [dict create]
+    foreach pair $breaks {
+        lassign $pair instance pin
+        dict set pins [string tolower $instance] $pin
+    }
     foreach line [tian::join_lines $text] {
         set tokens [regexp -all -inline {\S+} $line]
         set first [string tolower [lindex $tokens 0]]
         if {$first eq ".subckt" && [string equal -nocase [lindex $tokens 1] $subckt]} {
             set inside 1
         } elseif {$inside && $first eq ".ends"} {
-            if {!$found} {
-                error "subcircuit $subckt has no instance $instance"
+            if {[llength $found] != [dict size $pins]} {
+                error "subcircuit $subckt lacks instances of [join [dict keys $pins] {, }]"
             }
             lappend out "V${tag} $net $loadNet dc 0 ac 1"
             lappend out "I${tag} 0 $net dc 0 ac 0"
             set inside 0
-        } elseif {$inside && [string equal -nocase $first $instance]} {
+        } elseif {$inside && [dict exists $pins $first]} {
+            set pin [dict get $pins $first]
+            set instance [lindex $tokens 0]
             set nodes [tian::nodes $tokens]
             if {$pin < 1 || $pin > [llength $nodes]} {
                 error "instance $instance in $subckt has no pin $pin"
@@ -138,12 +158,12 @@ proc tian::break_net {text subckt net instance pin tag} {
             }
             lset tokens $pin $loadNet
             set line [join $tokens " "]
-            set found 1
+            lappend found $first
         }
         lappend out $line
     }
-    if {!$found} {
-        error "no subcircuit $subckt holding $instance was found in the netlist"
+    if {$found eq ""} {
+        error "no subcircuit $subckt holding [join [dict keys $pins] {, }] was found in the netlist"
     }
     return [join $out "\n"]
 }

@@ -36,7 +36,7 @@ proc loaded_loop {} {
 }
 
 test tian-break {the load pin moves to a new net and the probe is added} -body {
-    set edited [tian::break_net $cells loop y Xforward 1 tian]
+    set edited [tian::break_net $cells loop y {{Xforward 1}} tian]
     list [regexp -line {^Xforward y_tian_load a stage$} $edited] \
         [regexp -line {^Vtian y y_tian_load dc 0 ac 1$} $edited] \
         [regexp -line {^Itian 0 y dc 0 ac 0$} $edited] \
@@ -44,16 +44,16 @@ test tian-break {the load pin moves to a new net and the probe is added} -body {
 } -result {1 1 1 1}
 
 test tian-wrong-net {a pin on another net fails} -body {
-    tian::break_net $cells loop y Xforward 2 tian
+    tian::break_net $cells loop y {{Xforward 2}} tian
 } -returnCodes error -result "pin 2 of Xforward in loop is on net a, not y"
 
 test tian-missing-instance {an instance that is not there fails} -body {
-    tian::break_net $cells loop y XM1 2 tian
-} -returnCodes error -result "subcircuit loop has no instance XM1"
+    tian::break_net $cells loop y {{XM1 2}} tian
+} -returnCodes error -result "subcircuit loop lacks instances of xm1"
 
 test tian-missing-subckt {a subcircuit that is not there fails} -body {
-    tian::break_net $cells csa y Xforward 1 tian
-} -returnCodes error -result "no subcircuit csa holding Xforward was found in the netlist"
+    tian::break_net $cells csa y {{Xforward 1}} tian
+} -returnCodes error -result "no subcircuit csa holding xforward was found in the netlist"
 
 test tian-find-schematic {a schematic device is found by its model and nets} -body {
     set text ".subckt csa vdd vss in csa_out vfb
@@ -61,24 +61,29 @@ XMf csa_out vfb in vss sg13_lv_nmos w=0.5u l=2u ng=1 m=1
 XM1 fold in vss vss sg13_lv_nmos w=250u l=0.13u ng=25 m=1
 .ends"
     tian::find_device $text csa sg13_lv_nmos {drain fold gate in source vss}
-} -result {instance XM1 pins {drain 1 gate 2 source 3 bulk 4}}
+} -result {{instance XM1 pins {drain 1 gate 2 source 3 bulk 4} length 0.13u bulk vss}}
 
-test tian-find-flat {a renumbered device written across two lines with drain and source swapped is found} -body {
-    tian::find_device $flat csa sg13_lv_nmos {drain fold gate in source vss}
-} -result {instance X0 pins {drain 3 gate 2 source 1 bulk 4}}
+test tian-find-flat {the fingers of a renumbered device are found, one written across two lines with drain and source swapped} -body {
+    lmap finger [tian::find_device $flat csa sg13_lv_nmos {drain fold gate in source vss}] {
+        list [dict get $finger instance] [dict get $finger pins drain]
+    }
+} -result {{X0 3} {X8 1}}
 
 test tian-find-spaced {parameters written with spaces round '=' do not hide the model} -body {
-    dict get [tian::find_device $flat csa SG13_LV_NMOS {drain xn gate fa source vss}] instance
+    dict get [lindex [tian::find_device $flat csa SG13_LV_NMOS {drain xn gate fa source vss}] 0] instance
 } -result M6
 
-test tian-find-break {the gate of the found device moves to the load side} -body {
-    set device [tian::find_device $flat csa sg13_lv_nmos {drain fold gate in source vss}]
-    set edited [tian::break_net $flat csa in [dict get $device instance] \
-        [dict get $device pins gate] tian]
+test tian-find-break {the gates of every finger of the found device move to the load side} -body {
+    set breaks {}
+    foreach finger [tian::find_device $flat csa sg13_lv_nmos {drain fold gate in source vss}] {
+        lappend breaks [list [dict get $finger instance] [dict get $finger pins gate]]
+    }
+    set edited [tian::break_net $flat csa in $breaks tian]
     list [regexp -line {^X0 vss in_tian_load fold vss sg13_lv_nmos w=10u l=0.13u ng=25 ad=0 } $edited] \
+        [regexp -line {^X8 fold in_tian_load vss vss sg13_lv_nmos } $edited] \
         [regexp -line {^X5 in vfb csa_out vss } $edited] \
         [regexp -line {^Vtian in in_tian_load dc 0 ac 1$} $edited]
-} -result {1 1 1}
+} -result {1 1 1 1}
 
 test tian-find-none {a pattern that matches no device fails} -body {
     tian::find_device $flat csa sg13_lv_nmos {drain fold gate in source vdd}
@@ -88,9 +93,9 @@ test tian-find-wrong-model {the nets of a PMOS do not match an NMOS} -body {
     tian::find_device $flat csa sg13_lv_nmos {drain csa_out gate g3 source fold}
 } -returnCodes error -result "subcircuit csa has no device sg13_lv_nmos (drain csa_out, gate g3, source fold)"
 
-test tian-find-two {a pattern that matches two devices fails and names them} -body {
+test tian-find-two {a pattern that matches two devices of different length fails and names them} -body {
     tian::find_device $flat csa sg13_lv_pmos {drain fold gate pg source vdd}
-} -returnCodes error -result "subcircuit csa has 2 devices sg13_lv_pmos (drain fold, gate pg, source vdd), not one: X1, X2"
+} -returnCodes error -result "subcircuit csa has 3 devices sg13_lv_pmos (drain fold, gate pg, source vdd) that differ in length or bulk, so the pattern names more than one device: X1 (l=0.8u, bulk vdd), X2 (l=0.8u, bulk vdd), X9 (l=0.5u, bulk vdd)"
 
 test tian-find-other-subckt {a device in another subcircuit is not taken} -body {
     tian::find_device $flat csa sg13_lv_nmos {drain ga gate vg source tail}
@@ -163,7 +168,7 @@ test tian-ngspice {ngspice probe runs on the loaded test loop give its closed-fo
     file delete -force $work
     file mkdir $work
 } -body {
-    set body [join [list [tian::break_net $cells loop y Xforward 1 tian] "Xdut top loop"] "\n"]
+    set body [join [list [tian::break_net $cells loop y {{Xforward 1}} tian] "Xdut top loop"] "\n"]
     set result [tian::measure $work test $body xdut y tian "dec 20 1e3 1e10"]
     lassign [loaded_loop] dc fc pm
     list [expr {abs([dict get $result margin] - $pm) < 0.2}] \
