@@ -9,7 +9,7 @@ PYTHON_EXE ?= /opt/eda/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 NETLISTS := $(CELLS:%=build/%.spice)
 
-.PHONY: netlist layout extract sim enc test check clean
+.PHONY: netlist layout extract picture sim enc test check clean
 
 netlist: $(NETLISTS)
 
@@ -29,6 +29,10 @@ build/layout/csa.gds: layout/csa.tcl layout/extblock.py build/csa.spice
 	@! grep -i 'error' build/layout/magic.log || { rm -f $@; exit 1; }
 	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
 	$(PYTHON_EXE) layout/extblock.py $@
+
+# Picture of the drawn core for the documents, made from its GDS
+picture: layout
+	$(PYTHON_EXE) layout/picture.py build/layout/csa.gds doc/csa_layout.png 1000
 
 # DRC, LVS and csa_gain on the extracted core, then the ENC of the whole
 # channel around it
