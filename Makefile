@@ -56,10 +56,10 @@ enc: netlist
 
 # Margins over Vdsat of the held devices at each corner, from the schematic
 .PHONY: op crossings
-op: netlist
+op: netlist layout
 	@mkdir -p build/op; status=0; for corner in $(CORNERS); do \
 	  echo "== op $$corner"; \
-	  signoff sim signoff/sarpik.toml op --corner $$corner --schematic \
+	  signoff sim signoff/sarpik.toml op --corner $$corner \
 	    --out build/op/$$corner > build/op/$$corner.log 2>&1 || status=1; \
 	  grep -h ' = ' build/op/$$corner/spec/op/$$corner/command.log || status=1; \
 	  tail -n 2 build/op/$$corner.log; \
@@ -69,7 +69,7 @@ op: netlist
 # one bench and one corner a run, on the schematic; CI does not run them
 crossings: netlist
 	@status=0; for corner in ss_1v32_cold ff_1v08_hot ff_1v08_cold sf_1v08_hot \
-	    sf_1v08_cold fs_1v08_hot fs_1v08_cold ss_bcs ff_wcs; do \
+	    sf_1v08_cold fs_1v08_hot fs_1v08_cold ss_bcs ff_wcs ff_wcs_1v08; do \
 	  for bench in op csa_gain loops undershoot; do \
 	    echo "== $$bench $$corner"; \
 	    signoff sim crossings/sarpik_crossings.toml $$bench --corner $$corner \

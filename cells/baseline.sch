@@ -297,7 +297,7 @@ C {lab_pin.sym} 1680 900 2 0 {name=l86 sig_type=std_logic lab=vdd}
 T {cascode at 10 uA, holds vd at vx within a few mV} 1770 840 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2180 900 0 0 {name=MR
 l=0.13u
-w=10u
+w=7u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -307,7 +307,7 @@ C {lab_pin.sym} 2200 870 2 0 {name=l87 sig_type=std_logic lab=vd}
 C {lab_pin.sym} 2160 900 0 0 {name=l88 sig_type=std_logic lab=vgr}
 C {lab_pin.sym} 2200 930 2 0 {name=l89 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2200 900 2 0 {name=l90 sig_type=std_logic lab=vss}
-T {one M1 finger at 40 uA, drain at vx} 2290 840 0 0 0.2 0.2 {}
+T {7 um at 40 uA, M1's current density, drain at vx} 2290 840 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2700 900 0 0 {name=CC
 model=cap_cmim
 w=57.7u
@@ -329,7 +329,7 @@ C {lab_pin.sym} 2700 930 1 0 {name=l92 sig_type=std_logic lab=vss}
 T {10 pF in two plates, dominant pole: replica loop 70 deg at 8 MHz} 2810 840 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 1160 0 0 {name=MA1
 l=2u
-w=4u
+w=8u
 ng=2
 m=1
 model=sg13_lv_nmos
@@ -339,10 +339,10 @@ C {lab_pin.sym} 120 1130 2 0 {name=l93 sig_type=std_logic lab=nma}
 C {lab_pin.sym} 80 1160 0 0 {name=l94 sig_type=std_logic lab=vg}
 C {lab_pin.sym} 120 1190 2 0 {name=l95 sig_type=std_logic lab=taila}
 C {lab_pin.sym} 120 1160 2 0 {name=l96 sig_type=std_logic lab=vss}
-T {L 2 um for low Vth, two fingers of the bl follower input} 210 1100 0 0 0.2 0.2 {}
+T {L 2 um for low Vth, two 4 um fingers of the bl follower input; the low Vgs keeps MTA saturated at fast} 210 1100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 620 1160 0 0 {name=MA2
 l=2u
-w=4u
+w=8u
 ng=2
 m=1
 model=sg13_lv_nmos
@@ -403,7 +403,7 @@ C {lab_pin.sym} 2700 1190 1 0 {name=l112 sig_type=std_logic lab=vss}
 T {5 pF filter capacitor} 2810 1100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 1420 0 0 {name=MB1
 l=2u
-w=2u
+w=4u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -416,7 +416,7 @@ C {lab_pin.sym} 120 1420 2 0 {name=l116 sig_type=std_logic lab=vss}
 T {half of MA1 at the same density, so systematic offsets cancel} 210 1360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 620 1420 0 0 {name=MB2
 l=2u
-w=2u
+w=4u
 ng=1
 m=1
 model=sg13_lv_nmos

@@ -114,8 +114,8 @@ C {lab_pin.sym} 640 380 2 0 {name=l28 sig_type=std_logic lab=vss}
 T {cascode, 0.5 % down to 0.4 V at the pin} 730 320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1140 380 0 0 {name=MP0
 l=4u
-w=20u
-ng=2
+w=40u
+ng=4
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -124,7 +124,7 @@ C {lab_pin.sym} 1160 410 2 0 {name=l29 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 1120 380 0 0 {name=l30 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 1160 350 2 0 {name=l31 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1160 380 2 0 {name=l32 sig_type=std_logic lab=vdd}
-T {PMOS diode 10 uA, L 4 um: outputs move 1 % over 0.45 V of Vsd} 1250 320 0 0 0.2 0.2 {}
+T {PMOS diode 10 uA, L 4 um: outputs move 1 % over 0.45 V of Vsd; four fingers for a low Vsg, so MN1C stays saturated at slow} 1250 320 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1660 380 0 0 {name=RFP
 w=0.5u
 l=192u
@@ -149,8 +149,8 @@ C {lab_pin.sym} 2180 410 1 0 {name=l36 sig_type=std_logic lab=vdd}
 T {2 pF to vdd, gate follows supply steps} 2290 320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2700 380 0 0 {name=MP1
 l=4u
-w=20u
-ng=2
+w=40u
+ng=4
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -159,11 +159,11 @@ C {lab_pin.sym} 2720 410 2 0 {name=l37 sig_type=std_logic lab=ib_csa_n}
 C {lab_pin.sym} 2680 380 0 0 {name=l38 sig_type=std_logic lab=pbf}
 C {lab_pin.sym} 2720 350 2 0 {name=l39 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2720 380 2 0 {name=l40 sig_type=std_logic lab=vdd}
-T {10 uA into the CSA's NMOS diode} 2810 320 0 0 0.2 0.2 {}
+T {10 uA into the CSA's NMOS diode, copy of MP0} 2810 320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 640 0 0 {name=MP2
 l=4u
-w=20u
-ng=2
+w=40u
+ng=4
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -172,11 +172,11 @@ C {lab_pin.sym} 120 670 2 0 {name=l41 sig_type=std_logic lab=ib_sh}
 C {lab_pin.sym} 80 640 0 0 {name=l42 sig_type=std_logic lab=pbf}
 C {lab_pin.sym} 120 610 2 0 {name=l43 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 120 640 2 0 {name=l44 sig_type=std_logic lab=vdd}
-T {10 uA into the shaper's NMOS diode} 210 580 0 0 0.2 0.2 {}
+T {10 uA into the shaper's NMOS diode, copy of MP0} 210 580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 620 640 0 0 {name=MP3
 l=4u
-w=20u
-ng=2
+w=40u
+ng=4
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -185,7 +185,7 @@ C {lab_pin.sym} 640 670 2 0 {name=l45 sig_type=std_logic lab=ib_bl}
 C {lab_pin.sym} 600 640 0 0 {name=l46 sig_type=std_logic lab=pbf}
 C {lab_pin.sym} 640 610 2 0 {name=l47 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 640 640 2 0 {name=l48 sig_type=std_logic lab=vdd}
-T {10 uA into the baseline's NMOS diode} 730 580 0 0 0.2 0.2 {}
+T {10 uA into the baseline's NMOS diode, copy of MP0} 730 580 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1140 640 0 0 {name=CW_ibias
 model=cparasitic
 C=20f

@@ -24,10 +24,10 @@ C {lab_pin.sym} 120 1430 0 1 {name=l118 sig_type=std_logic lab=pgr}
 C {lab_pin.sym} 80 1400 0 0 {name=l119 sig_type=std_logic lab=ibp}
 C {lab_pin.sym} 120 1400 0 1 {name=l120 sig_type=std_logic lab=pa}
 T {copy of M2R: with RPC sets Vsd(M2R) near 0.2 V} 160 1440 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 520 1400 0 0 {name=RPC w=1u l=76.5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 520 1400 0 0 {name=RPC w=1u l=80.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 520 1370 0 1 {name=l121 sig_type=std_logic lab=pgr}
 C {lab_pin.sym} 520 1430 0 1 {name=l122 sig_type=std_logic lab=ibp}
-T {20 kOhm at 10 uA, Vsd of M2R equals Vsd of M2} 580 1440 0 0 0.2 0.2 {}
+T {21 kOhm at 10 uA: Vsd of M2R near that of M2, and M2R 20 mV over Vdsat at fast} 580 1440 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 940 1400 0 0 {name=RFP w=0.5u l=500u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 940 1370 0 1 {name=l123 sig_type=std_logic lab=pgr}
 C {lab_pin.sym} 940 1430 0 1 {name=l124 sig_type=std_logic lab=pg}
@@ -45,10 +45,10 @@ C {lab_pin.sym} 2220 1430 0 1 {name=l132 sig_type=std_logic lab=na}
 C {lab_pin.sym} 2180 1400 0 0 {name=l133 sig_type=std_logic lab=ibn}
 C {lab_pin.sym} 2220 1400 0 1 {name=l134 sig_type=std_logic lab=vss}
 T {with RNC sets Vds(M5R) near 0.15 V} 2260 1440 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 100 1660 0 0 {name=RNC w=1u l=57.4u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 100 1660 0 0 {name=RNC w=1u l=86u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 1630 0 1 {name=l135 sig_type=std_logic lab=ibn}
 C {lab_pin.sym} 100 1690 0 1 {name=l136 sig_type=std_logic lab=ngr}
-T {15 kOhm at 10 uA, Vds of M5R equals Vds of M5} 160 1700 0 0 0.2 0.2 {}
+T {22 kOhm at 10 uA: M5R's Vds near that of M5, and MLBP and M5R clear of Vdsat at fast} 160 1700 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 520 1660 0 0 {name=RFN w=0.5u l=500u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 520 1630 0 1 {name=l137 sig_type=std_logic lab=ngr}
 C {lab_pin.sym} 520 1690 0 1 {name=l138 sig_type=std_logic lab=ng5}
@@ -99,10 +99,10 @@ C {lab_pin.sym} 1380 1950 0 1 {name=l160 sig_type=std_logic lab=vy}
 C {lab_pin.sym} 1340 1920 0 0 {name=l161 sig_type=std_logic lab=ibp}
 C {lab_pin.sym} 1380 1920 0 1 {name=l162 sig_type=std_logic lab=py}
 T {copy of MPC, holds MRY at the Vsd of M2R} 1420 1960 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1780 1920 0 0 {name=RY w=1u l=57.4u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1780 1920 0 0 {name=RY w=1u l=72u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1780 1890 0 1 {name=l163 sig_type=std_logic lab=vy}
 C {lab_pin.sym} 1780 1950 0 1 {name=l164 sig_type=std_logic lab=vss}
-T {15 kOhm: Vy = 0.15 V} 1840 1960 0 0 0.2 0.2 {}
+T {18.7 kOhm: Vy = 0.19 V, so src4 clears M5 at slow_hot and M4 at fast} 1840 1960 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 2200 1920 0 0 {name=RYF w=0.5u l=170u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2200 1890 0 1 {name=l165 sig_type=std_logic lab=vy}
 C {lab_pin.sym} 2200 1950 0 1 {name=l166 sig_type=std_logic lab=vyf}

@@ -29,13 +29,13 @@ C {lab_pin.sym} -20 400 0 0 {name=l10 sig_type=std_logic lab=ibn}
 C {lab_pin.sym} 20 430 0 0 {name=l11 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 400 0 0 {name=l12 sig_type=std_logic lab=vss}
 T {copy of MB0, feeds the cascode bias} 90 380 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=MPB l=0.6u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=MPB l=0.6u w=0.525u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 570 0 0 {name=l13 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 600 0 0 {name=l14 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 20 630 0 0 {name=l15 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 20 600 0 0 {name=l16 sig_type=std_logic lab=vdd}
-T {long dense diode near 0.9 V: leaves 0.27 to 0.39 V across MLA, MLB, M5 and M6} 90 580 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 800 0 0 {name=MPC l=0.6u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {long dense diode near 0.9 V: 0.525 um shares slow_hot's headroom so that MB1 and the loads MLA, MLB, M5, M6 each keep 20 mV} 90 580 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 800 0 0 {name=MPC l=0.6u w=0.525u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 770 0 0 {name=l17 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 800 0 0 {name=l18 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 20 830 0 0 {name=l19 sig_type=std_logic lab=vcn}

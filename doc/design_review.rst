@@ -3,7 +3,9 @@ Design review
 
 The channel's plan (Sarpik architecture) was reviewed against the Sarpik
 specification before any design work, by working concrete cases through it by
-hand. A second reading of both documents later added cases 12 to 14. Every case below
+hand. A second reading of both documents later added cases 12 to 14, and a
+review of the landed channel, read from the model's own operating point of
+every MOS, added cases 15 to 22. Every case below
 names the bench and row of ``signoff/sarpik.toml`` that covers it, and CI runs
 each of those benches at every corner.
 
@@ -132,15 +134,16 @@ each of those benches at every corner.
        by up to 1.7 % under gear integration.
      - ``channel`` bench (``gain``, ``inl``), ``undershoot`` and ``enc``
    * - 13
-     - The ENC row is judged only in the configuration of kind models on the
-       schematic core, while the specification asks for the extracted core,
-       so a layout that adds input capacitance would pass unseen.
+     - The ENC row is judged on the schematic core while the specification
+       asks for the extracted core, so a layout that adds input capacitance
+       would pass unseen.
      - serious
-     - Not built yet. When the core is drawn, its analog configuration gets
-       the enc row with the whole channel around the extracted core, and the
-       bench must fail when the extracted netlist is absent.
-     - ``signoff/pending`` rows ``csa_core_layout`` and
-       ``csa_analog_config``
+     - The enc row stays in ``signoff/sarpik.toml``. The core has its
+       layout key there with ``parasitics = "c"``, so every bench of that
+       configuration, enc included, simulates the extracted core inside the
+       schematic channel. ``signoff/csa.toml`` adds DRC, LVS and the
+       csa_gain row on the extracted core.
+     - ``enc`` bench, rows ``enc`` and ``enc_typical``; ``signoff/csa.toml``
    * - 14
      - A start-up figure taken against each node's own final value passes a
        channel that comes to rest in a wrong state, with csa_out at a rail.

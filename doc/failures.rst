@@ -39,6 +39,26 @@ Replica loop phase margin of 31 degrees
    With 5 pF of compensation and L = 4 um followers the replica loop rang.
    Followers at L = 2 um and 10 pF of compensation give 69 to 72 degrees.
 
+Follower tails at 10 mV over saturation at fast
+   The op bench at fast gave MTA and MTB 10 mV over their saturation
+   voltage, once the narrower M1 had lifted bl, because taila sits one
+   Vgs(MA1) under bl. MA1, MA2, MB1 and MB2 are twice as wide, in 4 um
+   fingers as before, which lowers that Vgs and gives the tails 44 mV.
+
+Source reference and its cascode share one Vsg
+   MPREF keeps 16 mV at fast, where the Vx drop is only 0.18 V. A 40 um
+   MPREF and 40 um outputs gave it 34 mV but put MPCR 27 mV into triode,
+   because the Vsd of MPCR and MPREF add up to Vsg(MPREF), so the 20 um
+   devices were kept and MPREF is listed in the README.
+
+Vx copy sink cascode in triode at slow
+   The op bench shows MN1C 115 mV into triode at slow and 95 mV at
+   slow_hot, and MN3C 64 mV at fast. vgc sits one Vsg(MPX) under Vx, at
+   0.32 V on the low supply, and vg follows bl down to 0.35 V at fast, while
+   the stacked cascode diode holds the sinks' drains near one Vgs. Not
+   fixed. The Vx copy current is 4 % low at slow and bl sits 0.5 mV under
+   in there.
+
 Shaper
 ------
 
@@ -97,6 +117,19 @@ Plates above the MIM area limit
    Single 12 pF and 10 pF plates break the kit's MIM.g rule (at most
    5625 um2 a device). Cout is four 6 pF plates, and the 10 pF filters and
    loads in csa and baseline are two 5 pF plates each.
+
+Cascode bias source at 12 mV at slow_hot
+   MB1 feeds the PMOS cascode diode MPB, whose large Vsg left MB1 12 mV over
+   saturation at slow_hot. MPB and MPC are 0.525 um wide. MB1 keeps 21 mV
+   and the loads MLA, MLB, M5 and M6 at least 22 mV, since the two share
+   one Vsd budget at slow_hot.
+
+Output sink in triode at rest
+   The op bench reads M7 and M8 40 to 65 mV under saturation at every
+   corner and M7C 49 mV under at fast. Vcn holds the sink's Vds near 0.07 V
+   for the swing of large pulses, and M7's Vds and M7C's add up to
+   Vgs(M7), 0.17 V at fast. An MNC of 3 um clears M8 but doubles the INL at
+   fast and leaves M7C 120 mV in triode, so Vcn was kept.
 
 CSA
 ---
@@ -196,6 +229,47 @@ Reference PMOS wider than the model's range
    so M2's slices were trimmed from 147.2 to 153.2 um, which gives M1 0.988
    to 1.014 mA over the corners.
 
+M4 and M5 short of saturation at fast and slow_hot
+   The op bench read M5 7 mV under its saturation voltage at slow_hot and
+   M4 8 mV over it at fast. At fast csa_out rests at Vgs(M1), 0.32 V, which
+   leaves 34 mV over the two weak-inversion saturation voltages of 0.136
+   and 0.150 V. src4 also moved from 24 mV under Vy at slow_hot to 39 mV
+   over it at fast, because MFP is in triode at fast and MLFP's current
+   follows fp, which follows vdd. M1 is now 175 um wide, which lifts
+   csa_out by 30 mV, Vy is 0.19 V (RY 18.7 kOhm) and MFBP is at
+   L = 0.22 um. M4 and M5 keep 25 mV at both corners.
+
+Booster load in triode at fast
+   MLBP was 7 mV into triode at fast, where ibn less Vgs(MLBPC) left nlb at
+   0.14 V. RNC is 22 kOhm, which raises ibn, and MLBPC is 3.5 um wide.
+   MLBP keeps 28 mV and MLBPC 22 mV at fast, and M5R, whose drain the same
+   resistor sets, 20 mV.
+
+M2R under 20 mV at fast
+   M2R had 14 mV at fast. RPC is 21 kOhm, which gives 23 mV, and M1 carries
+   0.985 to 1.012 mA over the corners afterwards.
+
+Vy from a resistor does not follow the transistors
+   The crossing runs (``doc/crossings.rst``) read M5 6 mV under saturation
+   with ss transistors, low-resistance passives, 1.08 V and 85 C, and M4
+   8 mV under with ff transistors, high-resistance passives, 1.32 V and
+   85 C. src4 follows Vy, which is 10 uA through rppd, while the room that
+   M4 and M5 need follows Vgs(M1). Not fixed.
+
+Bias tree
+---------
+
+PMOS diode too dense for the cascode at slow
+   The op bench gave MN1C 8 mV at slow, under pb, which sits one Vsg(MP0)
+   under vdd. MP0 and its copies MP1 to MP3 have four fingers (40 um), and
+   MN1C keeps 69 mV.
+
+ib_csa_p cascode in triode at slow
+   MN2C is 108 mV into triode at slow and 80 mV at slow_hot, because
+   ib_csa_p sits at 0.33 V, RPC's 0.2 V under Vsg(M2R) from vdd, while the
+   stacked cascode diode holds MN2's drain near one Vgs. Not fixed.
+   ib_csa_p is 2 % low at slow.
+
 Integration
 -----------
 
@@ -229,3 +303,69 @@ Peaks 0.6 to 1 % high with the default error control
    transients now run with reltol = 1e-5 and trtol = 1. With a 50 ns
    maximum step the channel bench then gives the same peaks at typical as a
    run held to 5 ns.
+
+PMOS operating point read with the wrong sign
+   The first op bench turned every PMOS margin round and read M2, M3 and
+   the PMOS loads deep in triode. PSP prints a PMOS's vds and vdss as
+   source-to-drain values, so the bench now compares their magnitudes.
+
+Extracted fingers not found
+   On the extracted core the op bench found 13 of M1's 26 fingers and no
+   MFBP at all, because the extractor names drain and source from either
+   strip of each finger. The finder now accepts both orders, and finds
+   every finger.
+
+Drawn core
+----------
+
+Guard rings shared between neighbours
+   Devices placed so that their guard rings coincided gave 670 errors in
+   the kit's DRC (Cnt.b, CntB, pSD), because the contacts of two generated
+   rings do not line up. Neighbouring rings now stand 0.5 um apart, and
+   their wells still merge.
+
+Source and drain strips too close to the gate bars
+   With the generator's default gate contact distance, the Metal2 strips of
+   every finger wider than about 1 um came within 0.15 um of the Metal2
+   gate bars (M2.b, 260 errors on the sizes of the core). The gate contacts
+   are drawn 0.36 um from the gate instead of 0.22 um.
+
+Narrow fingers below the minimum metal area
+   The 0.3 um fingers of MBN and MFN, the 0.5 um fingers of MBP and MFP,
+   Mf and MFBP leave source and drain pads of 0.06 um2 on Metal1 and
+   Metal2 (M1.d, M2.d), and MFBP's widened diffusion ends came within
+   0.21 um of its guard ring. Narrow devices get their gate contacts 0.9 um
+   out, their strips are extended to 1.2 um on Metal2 and 0.4 um on Metal1,
+   and MFBP's ring is moved out.
+
+Wide Metal1 beside a gate bar
+   A Metal1 rail merged with the guard ring of M1 made the ring a wide line,
+   whose spacing rule (M1.e) its own gate bar, 0.185 um away, breaks. The
+   rail stands apart and is tied to the rings by 0.2 um stubs.
+
+Input dummies on the input
+   Dummy fingers drawn as the end fingers of one 27-finger device had their
+   gates on in, so LVS counted two extra devices and the input carried
+   their gate capacitance. M1 now has an even number of fingers, so that
+   both of its end strips are vss, its gate contacts only at the bottom, and
+   a separate dummy finger inside its ring at each end, with its gate
+   contact at the top tied to the ring. The dummies are shorted to vss and
+   LVS drops them.
+
+fold shorted to vss
+   The first LVS run found fold and vss joined, because the last strip of
+   M1 was listed on both bands. Found by LVS, mended in the strip lists.
+
+Widths taken from the sheet as integers
+   The script reads each device's size from the schematic netlist. Tcl
+   divided w=1u by ng=2 as integers, so MBP and MFP were drawn 0 um wide
+   and M1 6 um instead of 6.73 um a finger. The division is now in floating
+   point.
+
+MIM plate above the generator's limit
+   The kit's MIM generator draws plates of at most 30 um, and CBN was one
+   70.7 um plate. CBN is six 28.7 um plates in the schematic and the layout.
+
+rppd without EXTBlock
+   Magic writes rppd without its EXTBlock layer, which the kit's LVS needs.
+   ``layout/extblock.py`` adds it to the GDS that Magic writes.

@@ -7,26 +7,11 @@ source [file join [file dirname [info script]] tian.tcl]
 # Read the loop list: name, subcircuit, instance path, break terminal, model,
 # drain, gate and source nets
 proc read_loops {path} {
-    set channel [open $path r]
-    set loops {}
-    while {[gets $channel line] >= 0} {
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} {
-            continue
-        }
-        if {[llength $line] != 8} {
-            close $channel
-            error "loop list $path: '$line' needs eight fields"
-        }
+    set loops [netlist::read_rows $path 8 "loop list"]
+    foreach line $loops {
         if {[lindex $line 3] ni {drain gate source}} {
-            close $channel
             error "loop list $path: '$line' breaks at '[lindex $line 3]', not at a drain, gate or source"
         }
-        lappend loops $line
-    }
-    close $channel
-    if {$loops eq ""} {
-        error "loop list $path names no loop"
     }
     return $loops
 }
@@ -45,7 +30,7 @@ foreach loop [read_loops [file join $root benches loops.txt]] {
     set terminals [dict create drain $drain gate $gate source $source]
     set net [dict get $terminals $terminal]
     set breaks {}
-    foreach finger [tian::find_device $netlist $subckt $model $terminals] {
+    foreach finger [netlist::find_device $netlist $subckt $model $terminals] {
         lappend breaks [list [dict get $finger instance] [dict get $finger pins $terminal]]
     }
     puts "loop $name: net $net broken at the $terminal of [llength $breaks] finger(s) ($model $drain $gate $source) in $subckt"

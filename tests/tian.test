@@ -55,27 +55,9 @@ test tian-missing-subckt {a subcircuit that is not there fails} -body {
     tian::break_net $cells csa y {{Xforward 1}} tian
 } -returnCodes error -result "no subcircuit csa holding xforward was found in the netlist"
 
-test tian-find-schematic {a schematic device is found by its model and nets} -body {
-    set text ".subckt csa vdd vss in csa_out vfb
-XMf csa_out vfb in vss sg13_lv_nmos w=0.5u l=2u ng=1 m=1
-XM1 fold in vss vss sg13_lv_nmos w=250u l=0.13u ng=25 m=1
-.ends"
-    tian::find_device $text csa sg13_lv_nmos {drain fold gate in source vss}
-} -result {{instance XM1 pins {drain 1 gate 2 source 3 bulk 4} length 0.13u bulk vss}}
-
-test tian-find-flat {the fingers of a renumbered device are found, one written across two lines with drain and source swapped} -body {
-    lmap finger [tian::find_device $flat csa sg13_lv_nmos {drain fold gate in source vss}] {
-        list [dict get $finger instance] [dict get $finger pins drain]
-    }
-} -result {{X0 3} {X8 1}}
-
-test tian-find-spaced {parameters written with spaces round '=' do not hide the model} -body {
-    dict get [lindex [tian::find_device $flat csa SG13_LV_NMOS {drain xn gate fa source vss}] 0] instance
-} -result M6
-
 test tian-find-break {the gates of every finger of the found device move to the load side} -body {
     set breaks {}
-    foreach finger [tian::find_device $flat csa sg13_lv_nmos {drain fold gate in source vss}] {
+    foreach finger [netlist::find_device $flat csa sg13_lv_nmos {drain fold gate in source vss}] {
         lappend breaks [list [dict get $finger instance] [dict get $finger pins gate]]
     }
     set edited [tian::break_net $flat csa in $breaks tian]
@@ -84,30 +66,6 @@ test tian-find-break {the gates of every finger of the found device move to the 
         [regexp -line {^X5 in vfb csa_out vss } $edited] \
         [regexp -line {^Vtian in in_tian_load dc 0 ac 1$} $edited]
 } -result {1 1 1 1}
-
-test tian-find-none {a pattern that matches no device fails} -body {
-    tian::find_device $flat csa sg13_lv_nmos {drain fold gate in source vdd}
-} -returnCodes error -result "subcircuit csa has no device sg13_lv_nmos (drain fold, gate in, source vdd)"
-
-test tian-find-wrong-model {the nets of a PMOS do not match an NMOS} -body {
-    tian::find_device $flat csa sg13_lv_nmos {drain csa_out gate g3 source fold}
-} -returnCodes error -result "subcircuit csa has no device sg13_lv_nmos (drain csa_out, gate g3, source fold)"
-
-test tian-find-two {a pattern that matches two devices of different length fails and names them} -body {
-    tian::find_device $flat csa sg13_lv_pmos {drain fold gate pg source vdd}
-} -returnCodes error -result "subcircuit csa has 3 devices sg13_lv_pmos (drain fold, gate pg, source vdd) that differ in length or bulk, so the pattern names more than one device: X1 (l=0.8u, bulk vdd), X2 (l=0.8u, bulk vdd), X9 (l=0.5u, bulk vdd)"
-
-test tian-find-other-subckt {a device in another subcircuit is not taken} -body {
-    tian::find_device $flat csa sg13_lv_nmos {drain ga gate vg source tail}
-} -returnCodes error -match glob -result "subcircuit csa has no device *"
-
-test tian-find-missing-subckt {a subcircuit that is not there fails} -body {
-    tian::find_device $flat pz sg13_lv_nmos {gate in}
-} -returnCodes error -result "no subcircuit pz was found in the netlist"
-
-test tian-find-bad-terminal {an unknown terminal name fails} -body {
-    tian::find_device $flat csa sg13_lv_nmos {collector fold}
-} -returnCodes error -match glob -result "device pattern has terminal 'collector'*"
 
 test tian-two-pole {a synthetic two-pole loop gives its closed-form margin} -body {
     set pi [expr {acos(-1)}]

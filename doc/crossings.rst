@@ -1,0 +1,395 @@
+Crossing runs
+=============
+
+The locked limits judge the channel at four corners (typical, slow,
+slow_hot and fast). The specification's ranges (1.08 to 1.32 V, -40 to
+85 C, every process corner, resistors and capacitors at either extreme)
+also allow crossings that none of those four is, and the runs below cover
+them. Every figure here comes from the schematic netlists with their
+estimated wire loads, and none from an extracted layout.
+
+Running them
+------------
+
+``crossings/sarpik_crossings.toml`` includes ``signoff/sarpik.toml``, so it
+has the same cells, benches and rows, and adds one corner for each crossing.
+It is kept out of ``signoff/``, so CI does not run it. You run every
+crossing with::
+
+    make crossings
+
+which runs, one at a time, for each crossing C and each bench B::
+
+    signoff sim crossings/sarpik_crossings.toml B --corner C --schematic --samples 0 \
+        --out build/crossings/B.C
+
+and exits non-zero when any row is missed. Each run's deck and log stay in
+``build/crossings/B.C``. Mismatch is left out (``--samples 0``).
+
+Each block is run through its shortest bench:
+
+* ``op`` (2 s) solves the whole channel's operating point and gives every
+  block's saturation margins, the bias tree's included.
+* ``csa_gain`` (3 s) is the CSA's open-loop gain.
+* ``loops`` (about two minutes) is the only bench of the feedback loops:
+  CSA, both boosters, both FVFs, shaper, baseline follower and replica.
+* ``undershoot`` (20 s) takes one 100 fC and one 2 fC pulse through the
+  pole-zero network, the shaper and the baseline, so it covers the pole-zero
+  ratio and the shaper's settling.
+
+The channel, enc and startup benches take several minutes a corner each
+and were not run at the crossings.
+
+Crossings
+---------
+
+The passives follow the transistors as in the locked corners (high
+resistance and capacitance with ss, low with ff, typical with sf and fs),
+except for the last three, which set them against the transistors. Each of
+those is at its worst supply and temperature, found from the op and
+csa_gain benches at both supplies and both temperatures: ss with low
+resistance is worst at 1.08 V and 85 C, where Vy and so src4 are lowest
+under M5, and ff with high resistance at 1.32 V and 85 C, where src4 is
+highest over M4. ff with high resistance at 1.08 V and 85 C gives the
+lowest CSA gain and is run as well.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Process
+     - vdd (V)
+     - Temperature (C)
+     - Resistors, capacitors
+   * - ``ss_1v32_cold``
+     - ss
+     - 1.32
+     - -40
+     - high
+   * - ``ff_1v08_hot``
+     - ff
+     - 1.08
+     - 85
+     - low
+   * - ``ff_1v08_cold``
+     - ff
+     - 1.08
+     - -40
+     - low
+   * - ``sf_1v08_hot``
+     - sf
+     - 1.08
+     - 85
+     - typical
+   * - ``sf_1v08_cold``
+     - sf
+     - 1.08
+     - -40
+     - typical
+   * - ``fs_1v08_hot``
+     - fs
+     - 1.08
+     - 85
+     - typical
+   * - ``fs_1v08_cold``
+     - fs
+     - 1.08
+     - -40
+     - typical
+   * - ``ss_bcs``
+     - ss
+     - 1.08
+     - 85
+     - low
+   * - ``ff_wcs``
+     - ff
+     - 1.32
+     - 85
+     - high
+   * - ``ff_wcs_1v08``
+     - ff
+     - 1.08
+     - 85
+     - high
+
+Figures
+-------
+
+All from one ``make crossings`` run on the schematic. Phase margins are in
+degrees.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - M1 to M5 margin (mV)
+     - CSA gain (dB)
+     - Undershoot, 100 fC (%)
+     - Tail (%)
+     - Undershoot, 2 fC (%)
+   * - ``ss_1v32_cold``
+     - 100.6
+     - 81.90
+     - 0.034
+     - 0.011
+     - 0.038
+   * - ``ff_1v08_hot``
+     - 12.4 (missed)
+     - 77.41
+     - 0.194
+     - 0.016
+     - 0.198
+   * - ``ff_1v08_cold``
+     - 57.6
+     - 78.07
+     - 0.078
+     - 0.020
+     - 0.082
+   * - ``sf_1v08_hot``
+     - 24.3
+     - 78.82
+     - 0.152
+     - 0.013
+     - 0.155
+   * - ``sf_1v08_cold``
+     - 69.7
+     - 78.87
+     - 0.061
+     - 0.017
+     - 0.065
+   * - ``fs_1v08_hot``
+     - 13.5 (missed)
+     - 77.52
+     - 0.143
+     - 0.008
+     - 0.151
+   * - ``fs_1v08_cold``
+     - 62.9
+     - 77.82
+     - 0.053
+     - 0.012
+     - 0.060
+   * - ``ss_bcs``
+     - -6.4 (missed)
+     - 78.59
+     - 0.260
+     - 0.008
+     - 0.271
+   * - ``ff_wcs``
+     - -7.8 (missed)
+     - 78.64
+     - 0.072
+     - 0.014
+     - 0.078
+   * - ``ff_wcs_1v08``
+     - 28.2
+     - 76.78
+     - 0.097
+     - 0.021
+     - 0.096
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - CSA
+     - NMOS booster
+     - PMOS booster
+     - NMOS FVF
+     - PMOS FVF
+     - Shaper
+     - Baseline
+     - Replica
+   * - ``ss_1v32_cold``
+     - 70.0
+     - 91.5
+     - 89.9
+     - 86.5
+     - 96.1
+     - 85.6
+     - 94.5
+     - 73.5
+   * - ``ff_1v08_hot``
+     - 77.9
+     - 92.1
+     - 89.7
+     - 90.3
+     - 105.2
+     - 88.8
+     - 95.7
+     - 71.7
+   * - ``ff_1v08_cold``
+     - 76.4
+     - 91.7
+     - 89.0
+     - 88.2
+     - 100.1
+     - 84.6
+     - 94.5
+     - 73.1
+   * - ``sf_1v08_hot``
+     - 75.4
+     - 92.0
+     - 88.1
+     - 90.0
+     - 106.9
+     - 90.2
+     - 95.5
+     - 73.1
+   * - ``sf_1v08_cold``
+     - 74.0
+     - 92.0
+     - 88.3
+     - 89.7
+     - 100.2
+     - 85.8
+     - 94.6
+     - 73.9
+   * - ``fs_1v08_hot``
+     - 75.9
+     - 91.8
+     - 92.2
+     - 89.3
+     - 114.8
+     - 90.3
+     - 95.5
+     - 73.5
+   * - ``fs_1v08_cold``
+     - 74.5
+     - 91.4
+     - 91.4
+     - 88.1
+     - 102.4
+     - 85.9
+     - 94.6
+     - 75.4
+   * - ``ss_bcs``
+     - 78.6
+     - 91.6
+     - 87.1
+     - 90.3
+     - 116.8
+     - 90.8
+     - 95.4
+     - 72.5
+   * - ``ff_wcs``
+     - 73.0
+     - 92.0
+     - 93.7
+     - 100.0
+     - 99.8
+     - 88.0
+     - 95.7
+     - 72.4
+   * - ``ff_wcs_1v08``
+     - 73.9
+     - 92.1
+     - 91.5
+     - 89.5
+     - 106.6
+     - 89.4
+     - 95.7
+     - 73.8
+
+
+Every loop keeps its phase margin and the CSA gain stays at 76.8 dB or more.
+The undershoot and tail rows hold everywhere.
+
+Rows missed at the crossings
+----------------------------
+
+The row ``csa_op_margin`` (M1 to M5 at least 20 mV over saturation) is
+missed at four crossings. Every miss is M4 or M5, whose shared room is set
+by src4 against the rest level of csa_out:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Device, margin (mV)
+     - src4 (V)
+     - Vy (V)
+     - Room for src4 (V)
+   * - ``ff_1v08_hot``
+     - M5, 12.4
+     - 0.162
+     - 0.171
+     - 0.169 to 0.202
+   * - ``fs_1v08_hot``
+     - M5, 13.5
+     - 0.162
+     - 0.190
+     - 0.169 to 0.234
+   * - ``ss_bcs``
+     - M5, -6.4 (M2 19.2)
+     - 0.141
+     - 0.170
+     - 0.167 to 0.323
+   * - ``ff_wcs``
+     - M4, -7.8
+     - 0.221
+     - 0.209
+     - 0.169 to 0.193
+
+The room is the range of src4 over which M5 (below) and M4 (above) both
+keep 20 mV. At 85 C it is only 0.169 to about 0.195 V with ff transistors,
+because csa_out rests at Vgs(M1), near 0.35 V, and both devices sit near
+their weak-inversion saturation voltage. src4 follows Vy, which is 10 uA
+through rppd and so moves 10 % with the resistor corner, and the boosters'
+offset from Vy moves from about -30 mV at 1.08 V to +15 mV at 1.32 V,
+because the PMOS-side FVF node follows vdd (see ``README.md``, Operating
+point). Together they spread src4 over 0.141 to 0.221 V at 85 C. A Vy that
+follows neither the resistor corner nor the supply, or more room from a
+higher Vgs(M1) or a wider M5, would be needed, and neither is made. These
+four crossings are listed here and not held by a row.
+
+Pole-zero ratio and the 2 fC undershoot
+---------------------------------------
+
+The row ``undershoot_small`` holds the undershoot after 2 fC, where the
+ratio of Rpz to Mf shows more than after 100 fC. To show that it is a
+pole-zero figure, Rpz was cut from eight copies of Mf to seven in a patched
+copy of the leaf netlists outside the project tree (``pz.spice`` without
+its instance ``XM7``, in ``/tmp/pz7/cells``, with a copy of
+``signoff/sarpik.toml`` pointing its schematic at them), and the undershoot
+bench was run on it with::
+
+    signoff sim /tmp/pz7/pz7.toml undershoot --corner C --samples 0 -j 1 --out /tmp/pz7/run_C
+
+The figures before come from the same bench on the project's netlists
+(``signoff sim build/op_work/sarpik_op.toml undershoot --corner C -j 1
+--out build/op_work/final/run_undershoot_C``, a copy of the project's
+configuration under another name). Both are from the
+schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Undershoot, 2 fC, eight copies (%)
+     - Seven copies (%)
+     - Undershoot, 100 fC, eight copies (%)
+     - Seven copies (%)
+   * - typical
+     - 0.091
+     - 0.388
+     - 0.087
+     - 0.140
+   * - slow
+     - 0.055
+     - 0.369
+     - 0.044
+     - 0.095
+   * - slow_hot
+     - 0.125
+     - 0.411
+     - 0.119
+     - 0.184
+   * - fast
+     - 0.163
+     - 0.451
+     - 0.146
+     - 0.201
+
+A seventh fewer Rpz moves the 2 fC undershoot by 0.29 to 0.31 % of the peak
+at every corner, and the 100 fC undershoot by only 0.05 to 0.07 %.

@@ -97,6 +97,70 @@ at 1 kHz, so the gain, INL and ENC follow the capacitor corner. The ENC is
 taken on out - bl, because the next stage uses bl as the reference of out.
 Figures that are not yet met or not yet built stand in `signoff/pending`.
 
+## Operating point
+
+The op bench (`make op`, or `signoff sim signoff/sarpik.toml op --corner C
+--schematic`) solves the channel's operating point and prints, for every
+device that `benches/op.txt` lists, its margin over saturation in mV, which
+is vds less vdss as the PSP model reports them (source to drain for PMOS). `tcl/op.tcl` finds each device inside its subcircuit by the nets on
+its drain, gate, source and bulk and by its model, so it also finds the
+renumbered devices of an extracted core, and it takes the least margin
+where several instances match (the eleven slices of M2). It fails when a
+listed device matches nothing and when the channel does not rest in a
+working state. The row `csa_op_margin` holds the least margin of M1 to M5
+at 20 mV or more at every corner.
+
+The figures below come from the op bench on the schematic at the four
+corners of the locked limits. Without `--schematic` the same bench reads the
+extracted core, in which it finds all 26 fingers of M1 and every other
+finger by their nets. There the least margin of M1 to M5 is 54.5, 73.4, 25.4
+and 26.2 mV at typical, slow, slow_hot and fast.
+
+| Device | Role | typical | slow | slow_hot | fast |
+|---|---|---|---|---|---|
+| M1 | input | 841 | 756 | 706 | 861 |
+| M2 | folding source, least of 11 slices | 74 | 89 | 58 | 135 |
+| M3 | PMOS cascode | 397 | 209 | 224 | 515 |
+| M4 | NMOS cascode | 154 | 287 | 172 | 25 |
+| M5 | output sink | 54 | 73 | 25 | 41 |
+| MBN | PMOS-side booster | 61 | 76 | 65 | 44 |
+| MBP | NMOS-side booster | 185 | 169 | 180 | 187 |
+| MLBP, MLBPC | booster load and its cascode | 71, 95 | 116, 184 | 67, 43 | 28, 22 |
+| M2R, M5R | mirror references | 62, 81 | 102, 127 | 62, 78 | 23, 20 |
+
+`make op` prints the rest. The devices below stay short of 20 mV at some
+corner and were left so, because holding them would cost more than their
+saturation is worth. Margins are in mV.
+
+| Device | typical | slow | slow_hot | fast | Measured effect |
+|---|---|---|---|---|---|
+| MFN (FVF input, NMOS side) | 77 | 394 | 277 | -206 | FVF loop gain 26.4 dB at fast against 40.6 dB at typical, fold 105 mV below Vx at fast |
+| MFBN (FVF shunt, NMOS side) | 98 | -72 | -69 | 205 | FVF loop gain 30.9 and 31.5 dB at slow and slow_hot, fold within 8 mV of Vx there |
+| MFP (FVF input, PMOS side) | 251 | 468 | 454 | 9 | src4 19 mV above Vy at fast |
+| MLFP (FVF feed, PMOS side) | 227 | 112 | -2 | 365 | with MFBP below, src4 35 mV under Vy at slow_hot |
+| MFBP (FVF shunt, PMOS side) | 59 | -22 | -110 | 155 | FVF loop gain 11.3 dB at slow_hot against 17.6 dB at typical |
+| MNC (level shift of M5R) | -38 | 57 | -66 | -112 | none on the signal, its Vds and M5R's add up to Vgs(M5R), 0.21 V at fast |
+| MPC (level shift of M2R) | 97 | 177 | 72 | 16 | none on the signal, its Vsd and M2R's add up to Vsg(M2R) |
+| M7, M8 (shaper output sink) | -50, -49 | -40, -40 | -65, -63 | -58, -56 | shaper loop gain 42.6 dB at fast, pzo within 0.5 mV of bl |
+| M7C (shaper sink diode cascode) | 76 | 210 | 58 | -49 | its Vds and M7's add up to Vgs(M7), 0.17 V at fast |
+| MN1C (baseline, Vx copy sink) | 93 | -115 | -95 | 336 | Vx copy current 4 % low at slow, bl 0.5 mV under in |
+| MN3C (baseline, 10 uA share) | 12 | 91 | 6 | -64 | share 0.8 % high at fast, replica current within 0.2 % |
+| MPREF (baseline, source reference) | 52 | 86 | 49 | 16 | none measured apart from the fold offset, bl 3.4 mV under in at fast |
+| MN2C (bias, ib_csa_p cascode) | 110 | -108 | -80 | 356 | ib_csa_p 2 % low at slow |
+
+The FVF devices cannot all be saturated over the supply range, because the
+FVF node follows vdd through its reference while the shunt device's gate is
+set from ground (see `doc/failures.rst`). The boosters absorb the offsets
+that they leave: src4 sits 35 mV under Vy at slow_hot and 19 mV over it at
+fast, and M4 and M5 keep 25 mV there. Holding the shaper's sink out of
+triode at rest (MNC of 3 um, so Vcn rises) raises the shaper loop gain at
+fast from 42.6 to 49.0 dB, but doubles the INL at fast (0.06 to 0.13 % up to
+100 fC, 0.18 to 0.49 % up to 150 fC) and still leaves M7C 120 mV in triode,
+so the sink keeps its low Vds. MNC, MPC, M7C, MN1C, MN3C and MN2C sit in
+self-biased cascode stacks in which two devices share one Vgs, or below a
+node that the low supply pulls down (vgc and ib_csa_p at slow), so a
+change of topology, not of size, would be needed to clear them.
+
 ## Not yet built
 
 The drawn CSA core (Magic Tcl layout, DRC, LVS and the post-layout benches of
