@@ -153,3 +153,82 @@ each of those benches at every corner.
        bl), and measures settling against it. A record that ends outside the
        1 mV band fails.
      - ``startup`` bench, row ``startup``
+   * - 15
+     - M5 sits at the edge of saturation (25 mV over vdsat at typical, 7 to
+       14 mV short at slow_hot and at ff and fs with 1.08 V and 85 C), with
+       src4 at 0.135 to 0.141 V, and M4 keeps 8 mV at fast, where csa_out
+       rests at 0.32 V.
+     - serious
+     - M1 is 175 um wide, which lifts csa_out by 30 mV at fast, Vy is
+       0.19 V and MFBP is at L = 0.22 um, which brings src4 back to Vy. M1 to
+       M5 keep at least 25 mV at every corner of the locked limits. Four
+       crossings still miss 20 mV (``doc/crossings.rst``), which
+       ``signoff/pending`` lists.
+     - ``op`` bench, row ``csa_op_margin``; ``make crossings``
+   * - 16
+     - The NMOS-side FVF's shunt device MFBN is in triode at slow and
+       slow_hot, and its input device MFN at fast, because Vx follows vdd.
+     - moderate
+     - Left as is, because no size keeps every FVF device saturated over
+       the supply range. Each is listed with its margin and the loop gain it
+       costs in the README's operating-point table.
+     - ``op`` bench; ``loops`` rows ``fvf_n_pm`` and ``fvf_p_pm``;
+       ``csa_gain``
+   * - 17
+     - The shaper's output sink (M7, M8, M7C) is in triode by about 50 mV at
+       fast.
+     - moderate
+     - Left as is: clearing it raises the shaper's loop gain but doubles the
+       INL at fast. Listed with its effect in the README's operating-point
+       table.
+     - ``op`` bench; ``channel`` rows ``inl`` and ``gain``
+   * - 18
+     - The booster pairs (MBN against MFN, MBP against MFP) have 5 to 8 mV
+       of offset sigma for their areas, which moves the cascode sources, so
+       the CSA gain's margin under mismatch is unknown.
+     - serious
+     - Row ``csa_gain_mismatch`` holds the gain at 75 dB over 30 fixed-seed
+       samples at typical and at fast. The pairs are drawn common-centroid.
+     - ``csa_gain`` bench, row ``csa_gain_mismatch``
+   * - 19
+     - No row holds the undershoot after 2 fC, which under mismatch reaches
+       1.19 %, while small pulses are most of a spectrum.
+     - serious
+     - Rows ``undershoot_small`` (every corner) and
+       ``undershoot_small_mismatch`` (30 samples) hold it at 2 %. A Rpz of
+       seven Mf copies moves it by 0.29 to 0.31 % of the peak, against 0.05
+       to 0.07 % after 100 fC (``doc/crossings.rst``), so it is a pole-zero
+       figure.
+     - ``undershoot`` bench, rows ``undershoot_small`` and
+       ``undershoot_small_mismatch``
+   * - 20
+     - The ENC code can pass on bad input: ``pulses::average`` divides by
+       the whole window when the window starts before the record,
+       ``enc::electrons`` takes the absolute value of the amplitude, and an
+       all-zero spectrum gives an ENC of 0.
+     - serious
+     - The pulse measures fail when their window is not inside the record,
+       ``enc::electrons`` requires a positive peak and charge,
+       ``enc::rms`` fails on a zero or non-finite integral, and
+       ``enc::read_spectrum`` requires its column.
+     - tcltest cases in ``tests/pulses.test`` and ``tests/enc.test``
+   * - 21
+     - The Tian test's loop draws no current at the break, so the injection
+       run, the injector's direction and the sign of the probe current
+       never reach the result.
+     - serious
+     - The test cell carries 20 kOhm and 0.5 pF on the load side of the
+       break, and the loaded closed form is checked; a reversed injector or
+       probe sign now fails it. A pure-Tcl case checks the loop-gain formula
+       on a bilateral loop with a known answer.
+     - ``tests/tian.test`` cases ``tian-ngspice`` and ``tian-bilateral``
+   * - 22
+     - The extracted core renumbers its devices and writes one device a
+       finger, so break points and operating-point queries by instance name
+       find nothing, or one finger of many.
+     - serious
+     - The loop and op benches find each device by its model and the nets
+       on its terminals. Every finger on the same nets, bulk and length is
+       taken as part of one device, and a pattern that matches none, or
+       devices of different length or bulk, fails.
+     - ``loops`` and ``op`` benches; ``tests/netlist.test``

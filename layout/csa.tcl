@@ -493,7 +493,7 @@ hwire metal6 [expr {[strip Mf 0] - 0.82}] 31.5 [get Mf y] 1.64
 # stubs because a wide ring would need more space to its gate bar, and a
 # Metal3 trunk along it
 rect metal1 22.0 37.4 118.0 38.2
-rect metal3 22.0 37.4 200.0 38.0
+rect metal3 22.0 36.6 200.0 38.0
 foreach x {30.0 60.0 90.0 110.0} {
     stack 1 3 $x 37.7
 }
@@ -513,6 +513,16 @@ foreach name {RSBN RSFN} {
     }
 }
 pin vss metal3 22.5 37.7
+
+# M1's source current runs down to the trunk on Metal4 between the in
+# stacks, not round its guard ring
+set yvssM1 [expr {[get M1 y] - 0.5 * ($m1band + 0.8)}]
+foreach x {35.5 38.5 41.5 44.5} {
+    vwire metal4 $x 37.3 $yvssM1 0.8
+    foreach y [list 37.3 $yvssM1] {
+        rect via3 [expr {$x - 0.4}] [expr {$y - 0.21}] [expr {$x + 0.4}] [expr {$y + 0.21}]
+    }
+}
 
 # CBN plates joined: bottom plates (g3) on Metal5, top plates (vdd) on
 # TopMetal1
@@ -645,6 +655,14 @@ stack 3 4 $xvdd [expr {$yP1 + 2.2}]
 stack 3 4 $xvdd [expr {62.0 - 38.49}]
 hwire metal6 160.0 [expr {$xvdd + 0.82}] -11.0 2.0
 stack 4 6 $xvdd -11.0
+
+# Metal5 strap over the vdd band of row P1, tied to it at every slice,
+# because the band alone drops millivolts of Vsg along the 1.1 mA row
+hwire metal5 $m2left [expr {$xvdd + 0.5}] [expr {$yP1 + 2.2}] 2.0
+foreach name $m2 {
+    stack 3 5 [get $name x] [expr {$yP1 + 2.2}]
+}
+stack 3 5 $xvdd [expr {$yP1 + 2.2}]
 
 # Inner nets that the benches probe
 pin src4 metal3 [get M5_a x] [expr {$yN + 2.3}]
