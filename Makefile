@@ -34,14 +34,11 @@ build/layout/csa.gds: layout/csa.tcl layout/extblock.py build/csa.spice
 picture: layout
 	$(PYTHON_EXE) layout/picture.py build/layout/csa.gds doc/csa_layout.png 1000
 
-# DRC, LVS and csa_gain on the extracted core, then the ENC of the whole
-# channel around it
+# DRC, LVS, csa_gain and the ENC on the extracted core in the schematic
+# channel
 extract: layout netlist
 	signoff run signoff/csa.toml
-	signoff sim signoff/sarpik.toml enc
-	@for corner in $(CORNERS); do \
-	  echo "== $$corner"; cat build/signoff/sarpik.sim.enc/spec/enc/$$corner/post.log; \
-	done
+	@cat build/signoff/csa/spec/table.md
 
 sim:
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; \

@@ -1,13 +1,6 @@
 csa open-loop gain in the closed channel
 
-* leaf blocks; signoff drops those that it supplies, so the analog
-* configuration simulates its extracted core inside the schematic channel
-.include $ROOT/build/csa.spice
-.include $ROOT/build/csa_ref.spice
-.include $ROOT/build/pz.spice
-.include $ROOT/build/shaper.spice
-.include $ROOT/build/baseline.spice
-.include $ROOT/build/bias.spice
+.include $ROOT/benches/leaves.inc
 .include $ROOT/benches/fixture.inc
 Vdd vdd 0 {vdd}
 Vcal calsrc 0 dc 0.9 ac 1

@@ -1,4 +1,5 @@
 equivalent noise charge at 5 pF
+.include $ROOT/benches/leaves.inc
 .include $ROOT/benches/fixture.inc
 Vdd vdd 0 {vdd}
 
