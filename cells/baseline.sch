@@ -11,35 +11,35 @@ C {iopin.sym} 320 -60 0 0 {name=p3 lab=bl}
 C {iopin.sym} 460 -60 0 0 {name=p4 lab=vfb}
 C {iopin.sym} 600 -60 0 0 {name=p5 lab=ibn}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 120 0 0 {name=MN0C
-l=4u
-w=20u
-ng=2
+l=2u
+w=80u
+ng=8
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {lab_pin.sym} 120 90 2 0 {name=l1 sig_type=std_logic lab=ibn}
 C {lab_pin.sym} 80 120 0 0 {name=l2 sig_type=std_logic lab=ibn}
-C {lab_pin.sym} 120 150 2 0 {name=l3 sig_type=std_logic lab=n0}
+C {lab_pin.sym} 120 150 2 0 {name=l3 sig_type=std_logic lab=nr}
 C {lab_pin.sym} 120 120 2 0 {name=l4 sig_type=std_logic lab=vss}
-T {cascode diode, sets the common cascode gate} 210 60 0 0 0.2 0.2 {}
+T {cascode diode, sets the common cascode gate; the size of the output cascodes, so that MN0 sits at their Vds} 210 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 620 120 0 0 {name=MN0
-l=4u
-w=20u
-ng=2
+l=2u
+w=40u
+ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 640 90 2 0 {name=l5 sig_type=std_logic lab=n0}
+C {lab_pin.sym} 640 90 2 0 {name=l5 sig_type=std_logic lab=nr}
 C {lab_pin.sym} 600 120 0 0 {name=l6 sig_type=std_logic lab=n0}
 C {lab_pin.sym} 640 150 2 0 {name=l7 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 640 120 2 0 {name=l8 sig_type=std_logic lab=vss}
-T {input diode 10 uA, stacked outputs: long NMOS lose 10 % over 0.3 V of Vds} 730 60 0 0 0.2 0.2 {}
+T {input 10 uA at W/L 20, below 0.15 V of Vdsat at 85 C; its gate is RNB's drop under ibn, so its Vds is the outputs' near 0.18 V} 730 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1140 120 0 0 {name=MN1
-l=4u
-w=20u
-ng=2
+l=2u
+w=40u
+ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -48,11 +48,11 @@ C {lab_pin.sym} 1160 90 2 0 {name=l9 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 1120 120 0 0 {name=l10 sig_type=std_logic lab=n0}
 C {lab_pin.sym} 1160 150 2 0 {name=l11 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1160 120 2 0 {name=l12 sig_type=std_logic lab=vss}
-T {10 uA through the Vx resistor} 1250 60 0 0 0.2 0.2 {}
+T {10 uA through the Vx resistor, copy of MN0} 1250 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1660 120 0 0 {name=MN1C
-l=4u
-w=20u
-ng=2
+l=2u
+w=80u
+ng=8
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -61,11 +61,11 @@ C {lab_pin.sym} 1680 90 2 0 {name=l13 sig_type=std_logic lab=vgc}
 C {lab_pin.sym} 1640 120 0 0 {name=l14 sig_type=std_logic lab=ibn}
 C {lab_pin.sym} 1680 150 2 0 {name=l15 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 1680 120 2 0 {name=l16 sig_type=std_logic lab=vss}
-T {cascode, holds MN1 at the diode's Vds} 1770 60 0 0 0.2 0.2 {}
+T {cascode at W/L 40, 0.13 V of Vdsat at 85 C: MN1 and MN1C fit under vgc at slow} 1770 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2180 120 0 0 {name=MN2
-l=4u
-w=20u
-ng=2
+l=2u
+w=40u
+ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -74,11 +74,11 @@ C {lab_pin.sym} 2200 90 2 0 {name=l17 sig_type=std_logic lab=n2}
 C {lab_pin.sym} 2160 120 0 0 {name=l18 sig_type=std_logic lab=n0}
 C {lab_pin.sym} 2200 150 2 0 {name=l19 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2200 120 2 0 {name=l20 sig_type=std_logic lab=vss}
-T {10 uA for the PMOS source reference} 2290 60 0 0 0.2 0.2 {}
+T {10 uA for the PMOS source reference, copy of MN0} 2290 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2700 120 0 0 {name=MN2C
-l=4u
-w=20u
-ng=2
+l=2u
+w=80u
+ng=8
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -89,9 +89,9 @@ C {lab_pin.sym} 2720 150 2 0 {name=l23 sig_type=std_logic lab=n2}
 C {lab_pin.sym} 2720 120 2 0 {name=l24 sig_type=std_logic lab=vss}
 T {cascode, 1 % mirror error here is 1.3 % of replica current} 2810 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 380 0 0 {name=MN3
-l=4u
-w=20u
-ng=2
+l=2u
+w=40u
+ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -100,11 +100,11 @@ C {lab_pin.sym} 120 350 2 0 {name=l25 sig_type=std_logic lab=n3}
 C {lab_pin.sym} 80 380 0 0 {name=l26 sig_type=std_logic lab=n0}
 C {lab_pin.sym} 120 410 2 0 {name=l27 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 120 380 2 0 {name=l28 sig_type=std_logic lab=vss}
-T {10 uA cascode share, the replica carries 50 - 10 uA} 210 320 0 0 0.2 0.2 {}
+T {10 uA cascode share, the replica carries 50 - 10 uA; copy of MN0} 210 320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 620 380 0 0 {name=MN3C
-l=4u
-w=20u
-ng=2
+l=2u
+w=80u
+ng=8
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -113,11 +113,11 @@ C {lab_pin.sym} 640 350 2 0 {name=l29 sig_type=std_logic lab=vg}
 C {lab_pin.sym} 600 380 0 0 {name=l30 sig_type=std_logic lab=ibn}
 C {lab_pin.sym} 640 410 2 0 {name=l31 sig_type=std_logic lab=n3}
 C {lab_pin.sym} 640 380 2 0 {name=l32 sig_type=std_logic lab=vss}
-T {cascode, keeps the share to 1 % down to vg = 0.3 V} 730 320 0 0 0.2 0.2 {}
+T {cascode at W/L 40: MN3 and MN3C fit under vg = 0.33 V at fast} 730 320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1140 380 0 0 {name=MN5
-l=4u
-w=10u
-ng=1
+l=2u
+w=20u
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -126,11 +126,11 @@ C {lab_pin.sym} 1160 350 2 0 {name=l33 sig_type=std_logic lab=n5}
 C {lab_pin.sym} 1120 380 0 0 {name=l34 sig_type=std_logic lab=n0}
 C {lab_pin.sym} 1160 410 2 0 {name=l35 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1160 380 2 0 {name=l36 sig_type=std_logic lab=vss}
-T {one finger of MN0, 5 uA into the I_rep mirror} 1250 320 0 0 0.2 0.2 {}
+T {two fingers of MN0, 5 uA into the I_rep mirror} 1250 320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1660 380 0 0 {name=MN5C
-l=4u
-w=10u
-ng=1
+l=2u
+w=40u
+ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -139,11 +139,11 @@ C {lab_pin.sym} 1680 350 2 0 {name=l37 sig_type=std_logic lab=nrep}
 C {lab_pin.sym} 1640 380 0 0 {name=l38 sig_type=std_logic lab=ibn}
 C {lab_pin.sym} 1680 410 2 0 {name=l39 sig_type=std_logic lab=n5}
 C {lab_pin.sym} 1680 380 2 0 {name=l40 sig_type=std_logic lab=vss}
-T {one finger of MN0C, same density} 1770 320 0 0 0.2 0.2 {}
+T {four fingers of MN0C, same density} 1770 320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2180 380 0 0 {name=MTA
-l=4u
-w=4u
-ng=2
+l=2u
+w=8.8u
+ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -152,11 +152,11 @@ C {lab_pin.sym} 2200 350 2 0 {name=l41 sig_type=std_logic lab=taila}
 C {lab_pin.sym} 2160 380 0 0 {name=l42 sig_type=std_logic lab=n0}
 C {lab_pin.sym} 2200 410 2 0 {name=l43 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2200 380 2 0 {name=l44 sig_type=std_logic lab=vss}
-T {tail 2 uA, weak inversion, 0.15 V of Vds at fast} 2290 320 0 0 0.2 0.2 {}
+T {tail 2 uA by ratio, 1.2 uA at typical in 2.2 um fingers; weak inversion, 0.2 V of Vds at fast} 2290 320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2700 380 0 0 {name=MTB
-l=4u
-w=2u
-ng=1
+l=2u
+w=4.4u
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -180,8 +180,8 @@ C {lab_pin.sym} 100 670 1 0 {name=l50 sig_type=std_logic lab=vx}
 T {20 kOhm like the CSA, vx = vdd - 0.2 V} 210 580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 620 640 0 0 {name=MPX
 l=1u
-w=20u
-ng=2
+w=30u
+ng=3
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -190,7 +190,7 @@ C {lab_pin.sym} 640 670 2 0 {name=l51 sig_type=std_logic lab=vgc}
 C {lab_pin.sym} 600 640 0 0 {name=l52 sig_type=std_logic lab=vgc}
 C {lab_pin.sym} 640 610 2 0 {name=l53 sig_type=std_logic lab=vx}
 C {lab_pin.sym} 640 640 2 0 {name=l54 sig_type=std_logic lab=vdd}
-T {level shift, matches MPC and MPCR so their sources sit at vx} 730 580 0 0 0.2 0.2 {}
+T {level shift, matches MPC so that vd sits at vx; 30 um lifts vgc for MN1C} 730 580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1140 640 0 0 {name=MPREF
 l=1u
 w=20u
@@ -206,8 +206,8 @@ C {lab_pin.sym} 1160 640 2 0 {name=l58 sig_type=std_logic lab=vdd}
 T {source unit 10 uA, Vsd 0.15 V like its outputs} 1250 580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1660 640 0 0 {name=MPCR
 l=1u
-w=20u
-ng=2
+w=34u
+ng=4
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -216,7 +216,7 @@ C {lab_pin.sym} 1680 670 2 0 {name=l59 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1640 640 0 0 {name=l60 sig_type=std_logic lab=vgc}
 C {lab_pin.sym} 1680 610 2 0 {name=l61 sig_type=std_logic lab=na}
 C {lab_pin.sym} 1680 640 2 0 {name=l62 sig_type=std_logic lab=vdd}
-T {holds MPREF drain at vx} 1770 580 0 0 0.2 0.2 {}
+T {holds MPREF drain near vx; 34 um against 30 um of MPX puts na a few mV under vx, so MPREF and MPCR both clear Vdsat at fast} 1770 580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2180 640 0 0 {name=MPS1
 l=1u
 w=20u
@@ -284,8 +284,8 @@ C {lab_pin.sym} 1160 900 2 0 {name=l82 sig_type=std_logic lab=vdd}
 T {source unit, 5 x 10 uA, Vsd 0.15 V matched to MPREF} 1250 840 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1660 900 0 0 {name=MPC
 l=1u
-w=20u
-ng=2
+w=30u
+ng=3
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -294,7 +294,7 @@ C {lab_pin.sym} 1680 930 2 0 {name=l83 sig_type=std_logic lab=vg}
 C {lab_pin.sym} 1640 900 0 0 {name=l84 sig_type=std_logic lab=vgc}
 C {lab_pin.sym} 1680 870 2 0 {name=l85 sig_type=std_logic lab=vd}
 C {lab_pin.sym} 1680 900 2 0 {name=l86 sig_type=std_logic lab=vdd}
-T {cascode at 10 uA, holds vd at vx within a few mV} 1770 840 0 0 0.2 0.2 {}
+T {cascode at 10 uA, holds vd at vx within a few mV; matches MPX} 1770 840 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2180 900 0 0 {name=MR
 l=0.13u
 w=7u
@@ -893,3 +893,42 @@ T {wire estimate: short local net} 160 3280 0 0 0.2 0.2 {}
 T {wire estimate: I_rep feed to the Mf replicas} 680 3280 0 0 0.2 0.2 {}
 T {second 5 pF plate of CC} 2760 1050 0 0 0.2 0.2 {}
 T {second 5 pF plate of CL} 2240 1570 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/rppd.sym} 100 3560 0 0 {name=RNB
+w=0.5u
+l=268u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 100 3530 3 0 {name=l301 sig_type=std_logic lab=ibn}
+C {lab_pin.sym} 100 3590 1 0 {name=l302 sig_type=std_logic lab=n0}
+T {139 kOhm at the 1.2 uA of MNF: the gate line sits 0.17 V under ibn, which sets MN0's Vds} 210 3500 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 620 3560 0 0 {name=MNF
+l=2u
+w=6u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 640 3530 2 0 {name=l303 sig_type=std_logic lab=n0}
+C {lab_pin.sym} 600 3560 0 0 {name=l304 sig_type=std_logic lab=n0}
+C {lab_pin.sym} 640 3590 2 0 {name=l305 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 640 3560 2 0 {name=l306 sig_type=std_logic lab=vss}
+T {sink of RNB, 6 um so that its current matches MPF within 0.07 uA at every corner} 730 3500 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1140 3560 0 0 {name=MPF
+l=1u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1160 3530 2 0 {name=l307 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1120 3560 0 0 {name=l308 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 1160 3590 2 0 {name=l309 sig_type=std_logic lab=ibn}
+C {lab_pin.sym} 1160 3560 2 0 {name=l310 sig_type=std_logic lab=vdd}
+T {1.2 uA into ibn from the vbp line, returns to MN0 the current that MNF draws} 1250 3500 0 0 0.2 0.2 {}

@@ -18,103 +18,137 @@ C {iopin.sym} 1080 -180 0 0 {name=p10 lab=ng5}
 C {iopin.sym} 1200 -180 0 0 {name=p11 lab=vxf}
 C {iopin.sym} 1320 -180 0 0 {name=p12 lab=vyf}
 C {iopin.sym} 1440 -180 0 0 {name=p13 lab=lgp}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 1400 0 0 {name=MPC w=15u l=0.8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 120 1370 0 1 {name=l117 sig_type=std_logic lab=pa}
-C {lab_pin.sym} 120 1430 0 1 {name=l118 sig_type=std_logic lab=pgr}
-C {lab_pin.sym} 80 1400 0 0 {name=l119 sig_type=std_logic lab=ibp}
-C {lab_pin.sym} 120 1400 0 1 {name=l120 sig_type=std_logic lab=pa}
-T {copy of M2R: with RPC sets Vsd(M2R) near 0.2 V} 160 1440 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 520 1400 0 0 {name=RPC w=1u l=80.5u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 520 1370 0 1 {name=l121 sig_type=std_logic lab=pgr}
-C {lab_pin.sym} 520 1430 0 1 {name=l122 sig_type=std_logic lab=ibp}
-T {21 kOhm at 10 uA: Vsd of M2R near that of M2, and M2R 20 mV over Vdsat at fast} 580 1440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 1400 0 0 {name=MPC w=28u l=0.8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 1370 0 1 {name=l1 sig_type=std_logic lab=pa}
+C {lab_pin.sym} 120 1430 0 1 {name=l2 sig_type=std_logic lab=pgr}
+C {lab_pin.sym} 80 1400 0 0 {name=l3 sig_type=std_logic lab=cgp}
+C {lab_pin.sym} 120 1400 0 1 {name=l4 sig_type=std_logic lab=vdd}
+T {level shift of M2R, 28 um with its well on vdd: the body effect keeps its Vsg as at 15 um, and the lower density leaves MPC and M2R over Vdsat at fast} 160 1440 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 520 1400 0 0 {name=RPS w=1u l=7.7u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 520 1370 0 1 {name=l5 sig_type=std_logic lab=pgr}
+C {lab_pin.sym} 520 1430 0 1 {name=l6 sig_type=std_logic lab=ibp}
+T {2 kOhm: ib_csa_p draws M2R's 10 uA 20 mV under pgr, so the bias sink keeps its cascode out of triode at slow} 580 1440 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 940 1400 0 0 {name=RFP w=0.5u l=500u model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 940 1370 0 1 {name=l123 sig_type=std_logic lab=pgr}
-C {lab_pin.sym} 940 1430 0 1 {name=l124 sig_type=std_logic lab=pg}
+C {lab_pin.sym} 940 1370 0 1 {name=l7 sig_type=std_logic lab=pgr}
+C {lab_pin.sym} 940 1430 0 1 {name=l8 sig_type=std_logic lab=pg}
 T {about 1.5 MOhm, with CFP and the gate of M2 a pole near 6 kHz; more slows start-up} 1000 1440 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1360 1400 0 0 {name=CFP model=cap_cmim w=57.7u l=57.7u m=1 spiceprefix=X}
+C {lab_pin.sym} 1360 1370 0 1 {name=l9 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1360 1430 0 1 {name=l10 sig_type=std_logic lab=pg}
 C {sg13g2_pr/cap_cmim.sym} 1360 1510 0 0 {name=CFPB model=cap_cmim w=57.7u l=57.7u m=1 spiceprefix=X}
-C {lab_pin.sym} 1360 1480 0 1 {name=lCFPB1 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1360 1540 0 1 {name=lCFPB2 sig_type=std_logic lab=pg}
-C {lab_pin.sym} 1360 1370 0 1 {name=l125 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1360 1430 0 1 {name=l126 sig_type=std_logic lab=pg}
+C {lab_pin.sym} 1360 1480 0 1 {name=l11 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1360 1540 0 1 {name=l12 sig_type=std_logic lab=pg}
 T {10 pF gate filter of M2, two 5 pF plates within the MIM area limit} 1420 1440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2200 1400 0 0 {name=MNC w=10u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2220 1370 0 1 {name=l131 sig_type=std_logic lab=ngr}
-C {lab_pin.sym} 2220 1430 0 1 {name=l132 sig_type=std_logic lab=na}
-C {lab_pin.sym} 2180 1400 0 0 {name=l133 sig_type=std_logic lab=ibn}
-C {lab_pin.sym} 2220 1400 0 1 {name=l134 sig_type=std_logic lab=vss}
-T {with RNC sets Vds(M5R) near 0.15 V} 2260 1440 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 100 1660 0 0 {name=RNC w=1u l=86u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 100 1630 0 1 {name=l135 sig_type=std_logic lab=ibn}
-C {lab_pin.sym} 100 1690 0 1 {name=l136 sig_type=std_logic lab=ngr}
-T {22 kOhm at 10 uA: M5R's Vds near that of M5, and MLBP and M5R clear of Vdsat at fast} 160 1700 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2220 1370 0 1 {name=l13 sig_type=std_logic lab=ibn}
+C {lab_pin.sym} 2220 1430 0 1 {name=l14 sig_type=std_logic lab=na}
+C {lab_pin.sym} 2180 1400 0 0 {name=l15 sig_type=std_logic lab=ibn}
+C {lab_pin.sym} 2220 1400 0 1 {name=l16 sig_type=std_logic lab=vss}
+T {diode from ibn to na: Vds(M5R) is ibn less Vgs(MNC), and MNC does not share Vgs(M5R) with M5R} 2260 1440 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 100 1660 0 0 {name=RNC w=0.5u l=350u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 100 1630 0 1 {name=l17 sig_type=std_logic lab=ibn}
+C {lab_pin.sym} 100 1690 0 1 {name=l18 sig_type=std_logic lab=ngr}
+T {182 kOhm at the 1.2 uA of MNS: ibn 0.2 V over ngr, where 22 kOhm at 10 uA put it, so MLBP and MLBPC keep their margins at fast} 160 1700 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 520 1660 0 0 {name=RFN w=0.5u l=500u model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 520 1630 0 1 {name=l137 sig_type=std_logic lab=ngr}
-C {lab_pin.sym} 520 1690 0 1 {name=l138 sig_type=std_logic lab=ng5}
+C {lab_pin.sym} 520 1630 0 1 {name=l19 sig_type=std_logic lab=ngr}
+C {lab_pin.sym} 520 1690 0 1 {name=l20 sig_type=std_logic lab=ng5}
 T {about 1.5 MOhm, gate filter near 10 kHz} 580 1700 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 940 1660 0 0 {name=CFN model=cap_cmim w=57.7u l=57.7u m=1 spiceprefix=X}
+C {lab_pin.sym} 940 1630 0 1 {name=l21 sig_type=std_logic lab=ng5}
+C {lab_pin.sym} 940 1690 0 1 {name=l22 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 940 1770 0 0 {name=CFNB model=cap_cmim w=57.7u l=57.7u m=1 spiceprefix=X}
-C {lab_pin.sym} 940 1740 0 1 {name=lCFNB1 sig_type=std_logic lab=ng5}
-C {lab_pin.sym} 940 1800 0 1 {name=lCFNB2 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 940 1630 0 1 {name=l139 sig_type=std_logic lab=ng5}
-C {lab_pin.sym} 940 1690 0 1 {name=l140 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 940 1740 0 1 {name=l23 sig_type=std_logic lab=ng5}
+C {lab_pin.sym} 940 1800 0 1 {name=l24 sig_type=std_logic lab=vss}
 T {10 pF gate filter of M5, two 5 pF plates} 1000 1700 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1360 1660 0 0 {name=RX w=1u l=76.5u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1360 1630 0 1 {name=l141 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1360 1690 0 1 {name=l142 sig_type=std_logic lab=vx}
+C {lab_pin.sym} 1360 1630 0 1 {name=l25 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1360 1690 0 1 {name=l26 sig_type=std_logic lab=vx}
 T {20 kOhm: Vx = vdd - 0.2 V} 1420 1700 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1780 1660 0 0 {name=MRX w=8u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1800 1630 0 1 {name=l143 sig_type=std_logic lab=nx}
-C {lab_pin.sym} 1800 1690 0 1 {name=l144 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1760 1660 0 0 {name=l145 sig_type=std_logic lab=ngr}
-C {lab_pin.sym} 1800 1660 0 1 {name=l146 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1800 1630 0 1 {name=l27 sig_type=std_logic lab=nx}
+C {lab_pin.sym} 1800 1690 0 1 {name=l28 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1760 1660 0 0 {name=l29 sig_type=std_logic lab=ngr}
+C {lab_pin.sym} 1800 1660 0 1 {name=l30 sig_type=std_logic lab=vss}
 T {10 uA sink, copy of M5R} 1840 1700 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2200 1660 0 0 {name=MRXC w=10u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2220 1630 0 1 {name=l147 sig_type=std_logic lab=vx}
-C {lab_pin.sym} 2220 1690 0 1 {name=l148 sig_type=std_logic lab=nx}
-C {lab_pin.sym} 2180 1660 0 0 {name=l149 sig_type=std_logic lab=ibn}
-C {lab_pin.sym} 2220 1660 0 1 {name=l150 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2220 1630 0 1 {name=l31 sig_type=std_logic lab=vx}
+C {lab_pin.sym} 2220 1690 0 1 {name=l32 sig_type=std_logic lab=nx}
+C {lab_pin.sym} 2180 1660 0 0 {name=l33 sig_type=std_logic lab=ibn}
+C {lab_pin.sym} 2220 1660 0 1 {name=l34 sig_type=std_logic lab=vss}
 T {copy of MNC, holds MRX at the Vds of M5R} 2260 1700 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 100 1920 0 0 {name=RXF w=0.5u l=170u model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 100 1890 0 1 {name=l151 sig_type=std_logic lab=vx}
-C {lab_pin.sym} 100 1950 0 1 {name=l152 sig_type=std_logic lab=vxf}
+C {lab_pin.sym} 100 1890 0 1 {name=l35 sig_type=std_logic lab=vx}
+C {lab_pin.sym} 100 1950 0 1 {name=l36 sig_type=std_logic lab=vxf}
 T {about 0.5 MOhm, filters the noise of Vx} 160 1960 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 520 1920 0 0 {name=CXF model=cap_cmim w=57.7u l=57.7u m=1 spiceprefix=X}
+C {lab_pin.sym} 520 1890 0 1 {name=l37 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 520 1950 0 1 {name=l38 sig_type=std_logic lab=vxf}
 C {sg13g2_pr/cap_cmim.sym} 520 2030 0 0 {name=CXFB model=cap_cmim w=57.7u l=57.7u m=1 spiceprefix=X}
-C {lab_pin.sym} 520 2000 0 1 {name=lCXFB1 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 520 2060 0 1 {name=lCXFB2 sig_type=std_logic lab=vxf}
-C {lab_pin.sym} 520 1890 0 1 {name=l153 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 520 1950 0 1 {name=l154 sig_type=std_logic lab=vxf}
+C {lab_pin.sym} 520 2000 0 1 {name=l39 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 520 2060 0 1 {name=l40 sig_type=std_logic lab=vxf}
 T {10 pF in two plates: Vx filtered near 30 kHz, well below the shaping band} 580 1960 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 940 1920 0 0 {name=MRY w=15u l=0.8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 960 1890 0 1 {name=l155 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 960 1950 0 1 {name=l156 sig_type=std_logic lab=py}
-C {lab_pin.sym} 920 1920 0 0 {name=l157 sig_type=std_logic lab=pgr}
-C {lab_pin.sym} 960 1920 0 1 {name=l158 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 960 1890 0 1 {name=l41 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 960 1950 0 1 {name=l42 sig_type=std_logic lab=py}
+C {lab_pin.sym} 920 1920 0 0 {name=l43 sig_type=std_logic lab=pgr}
+C {lab_pin.sym} 960 1920 0 1 {name=l44 sig_type=std_logic lab=vdd}
 T {10 uA source, copy of M2R} 1000 1960 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1360 1920 0 0 {name=MRYC w=15u l=0.8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1380 1890 0 1 {name=l159 sig_type=std_logic lab=py}
-C {lab_pin.sym} 1380 1950 0 1 {name=l160 sig_type=std_logic lab=vy}
-C {lab_pin.sym} 1340 1920 0 0 {name=l161 sig_type=std_logic lab=ibp}
-C {lab_pin.sym} 1380 1920 0 1 {name=l162 sig_type=std_logic lab=py}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1360 1920 0 0 {name=MRYC w=28u l=0.8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1380 1890 0 1 {name=l45 sig_type=std_logic lab=py}
+C {lab_pin.sym} 1380 1950 0 1 {name=l46 sig_type=std_logic lab=vy}
+C {lab_pin.sym} 1340 1920 0 0 {name=l47 sig_type=std_logic lab=cgp}
+C {lab_pin.sym} 1380 1920 0 1 {name=l48 sig_type=std_logic lab=vdd}
 T {copy of MPC, holds MRY at the Vsd of M2R} 1420 1960 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1780 1920 0 0 {name=RY w=1u l=72u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1780 1890 0 1 {name=l163 sig_type=std_logic lab=vy}
-C {lab_pin.sym} 1780 1950 0 1 {name=l164 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1780 1890 0 1 {name=l49 sig_type=std_logic lab=vy}
+C {lab_pin.sym} 1780 1950 0 1 {name=l50 sig_type=std_logic lab=vss}
 T {18.7 kOhm: Vy = 0.19 V, so src4 clears M5 at slow_hot and M4 at fast} 1840 1960 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 2200 1920 0 0 {name=RYF w=0.5u l=170u model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2200 1890 0 1 {name=l165 sig_type=std_logic lab=vy}
-C {lab_pin.sym} 2200 1950 0 1 {name=l166 sig_type=std_logic lab=vyf}
+C {lab_pin.sym} 2200 1890 0 1 {name=l51 sig_type=std_logic lab=vy}
+C {lab_pin.sym} 2200 1950 0 1 {name=l52 sig_type=std_logic lab=vyf}
 T {about 0.5 MOhm, filters the noise of Vy} 2260 1960 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 100 2180 0 0 {name=CYF model=cap_cmim w=57.7u l=57.7u m=1 spiceprefix=X}
+C {lab_pin.sym} 100 2150 0 1 {name=l53 sig_type=std_logic lab=vyf}
+C {lab_pin.sym} 100 2210 0 1 {name=l54 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 100 2290 0 0 {name=CYFB model=cap_cmim w=57.7u l=57.7u m=1 spiceprefix=X}
-C {lab_pin.sym} 100 2260 0 1 {name=lCYFB1 sig_type=std_logic lab=vyf}
-C {lab_pin.sym} 100 2320 0 1 {name=lCYFB2 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 100 2150 0 1 {name=l167 sig_type=std_logic lab=vyf}
-C {lab_pin.sym} 100 2210 0 1 {name=l168 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 100 2260 0 1 {name=l55 sig_type=std_logic lab=vyf}
+C {lab_pin.sym} 100 2320 0 1 {name=l56 sig_type=std_logic lab=vss}
 T {10 pF filter of Vy, two 5 pF plates} 160 2220 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 2200 2960 0 0 {name=RLG w=0.5u l=1500u model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2200 2930 0 1 {name=l209 sig_type=std_logic lab=ibp}
-C {lab_pin.sym} 2200 2990 0 1 {name=l210 sig_type=std_logic lab=lgp}
+C {lab_pin.sym} 2200 2930 0 1 {name=l57 sig_type=std_logic lab=cgp}
+C {lab_pin.sym} 2200 2990 0 1 {name=l58 sig_type=std_logic lab=lgp}
 T {about 4.5 MOhm: with the load gates filters the bias noise} 2260 3000 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 3220 0 0 {name=MPS w=1.5u l=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 3190 0 1 {name=l59 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 120 3250 0 1 {name=l60 sig_type=std_logic lab=ibn}
+C {lab_pin.sym} 80 3220 0 0 {name=l61 sig_type=std_logic lab=pgr}
+C {lab_pin.sym} 120 3220 0 1 {name=l62 sig_type=std_logic lab=vdd}
+T {1.2 uA into ibn from the pgr line, returns to the M5R reference the current that MNS draws} 160 3260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 3220 0 0 {name=MNS w=1.5u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 3190 0 1 {name=l63 sig_type=std_logic lab=ngr}
+C {lab_pin.sym} 540 3250 0 1 {name=l64 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 500 3220 0 0 {name=l65 sig_type=std_logic lab=ngr}
+C {lab_pin.sym} 540 3220 0 1 {name=l66 sig_type=std_logic lab=vss}
+T {sink of RNC, 1.5 um so that its current matches MPS within 0.15 uA at every corner} 580 3260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 940 3220 0 0 {name=MPD w=15u l=0.8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 960 3190 0 1 {name=l67 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 960 3250 0 1 {name=l68 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 920 3220 0 0 {name=l69 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 960 3220 0 1 {name=l70 sig_type=std_logic lab=vdd}
+T {diode copy of M2R, pd sits at pgr} 1000 3260 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1360 3220 0 0 {name=RPC w=1u l=83u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1360 3190 0 1 {name=l71 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 1360 3250 0 1 {name=l72 sig_type=std_logic lab=cgp}
+T {21.6 kOhm at the 9.7 to 10.1 uA of MNB: cgp sits as far under pd as the 21 kOhm under pgr did} 1420 3260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1780 3220 0 0 {name=MNBC w=7u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1800 3190 0 1 {name=l73 sig_type=std_logic lab=cgp}
+C {lab_pin.sym} 1800 3250 0 1 {name=l74 sig_type=std_logic lab=nb}
+C {lab_pin.sym} 1760 3220 0 0 {name=l75 sig_type=std_logic lab=ibn}
+C {lab_pin.sym} 1800 3220 0 1 {name=l76 sig_type=std_logic lab=vss}
+T {7 um, narrower than MNC: MNBC clears Vdsat by 40 mV under cgp at slow_hot} 1840 3260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 3220 0 0 {name=MNB w=8u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2220 3190 0 1 {name=l77 sig_type=std_logic lab=nb}
+C {lab_pin.sym} 2220 3250 0 1 {name=l78 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2180 3220 0 0 {name=l79 sig_type=std_logic lab=ngr}
+C {lab_pin.sym} 2220 3220 0 1 {name=l80 sig_type=std_logic lab=vss}
+T {10 uA sink, copy of M5R} 2260 3260 0 0 0.2 0.2 {}

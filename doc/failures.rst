@@ -59,6 +59,26 @@ Vx copy sink cascode in triode at slow
    fixed. The Vx copy current is 4 % low at slow and bl sits 0.5 mV under
    in there.
 
+Sink cascodes under vgc and vg, source reference at fast
+   The op bench read MN1C 115 and 95 mV under its saturation voltage at
+   slow and slow_hot, MN3C 64 mV under at fast and MPREF 16 mV over at
+   fast. The stacked diode held every NMOS output at the Vgs of MN0,
+   0.34 V at slow, and at W/L 5 each long NMOS needs 0.17 V of Vdsat at
+   85 C, so two devices did not fit under vgc (0.32 V at slow) or vg
+   (0.33 V at fast). The mirror now runs at W/L 20 (40u/2u, the same gate
+   area) with cascodes at W/L 40, where Vdsat at 85 C is 0.14 and 0.13 V.
+   MN0 is no longer a diode. Its gate line n0 hangs on RNB 0.17 V under
+   the cascode gate ibn and carries the 1.2 uA of MNF, which MPF returns
+   from the vbp line, so MN0 and every output sit at 0.16 to 0.20 V of
+   Vds. MPX and MPC are 30 um, which lifts vgc by 12 mV at slow, and MPCR
+   is 34 um, so na sits a few mV under vx and MPREF and MPCR keep 26 mV
+   each at fast. MN1C keeps 68 mV at slow, and MN3 and MN3C keep 23 and
+   27 mV at fast. The follower tails are 2.2 um fingers at L 2 um and carry
+   within 4 % of their former current. The Vx copy current is within
+   0.2 % of 10 uA at slow, where it was 2.7 % low, and bl sits within
+   2.5 mV of in at every corner. The loop through MN0C, RNB and MN0 has
+   77 to 82 degrees of phase margin (Tian probe on the gate of MN0).
+
 Shaper
 ------
 
@@ -256,6 +276,34 @@ Vy from a resistor does not follow the transistors
    85 C. src4 follows Vy, which is 10 uA through rppd, while the room that
    M4 and M5 need follows Vgs(M1). Not fixed.
 
+M5R's level shift in triode
+   The op bench read MNC 38, 66 and 112 mV under its saturation voltage at
+   typical, slow_hot and fast. Its drain was M5R's gate, so its Vds and
+   M5R's added up to Vgs(M5R), 0.21 V at fast, against two saturation
+   voltages of about 0.15 V. MNC is now a diode from ibn to na, and ngr
+   hangs on RNC (182 kOhm) 0.2 V under ibn, where 22 kOhm at 10 uA put it.
+   RNC carries the 1.2 uA of the diode MNS, which MPS returns to ibn from
+   the pgr line, so M5R keeps its current within 1.5 %. MNC keeps 72 mV
+   and M5R 53 mV at fast, and MLBP and MLBPC keep 29 and 22 mV there. The
+   loop through MNC, RNC and M5R has 107 to 111 degrees of phase margin
+   (Tian probe on the gate of M5R).
+
+M2R's level shift 16 mV over saturation at fast
+   MPC's Vsd and M2R's add up to Vsg(M2R), 0.376 V at fast, and at 15 um
+   MPC needed 0.168 V of it. MPC is 28 um with its n-well on vdd. The body
+   effect keeps its Vsg, and with it M2R's Vsd and M1's current, while the
+   lower density takes its saturation voltage to 0.152 V. MPC keeps 25 mV
+   and M2R 30 mV at fast. MRYC follows MPC.
+
+ib_csa_p too low for the bias tree's sink
+   ib_csa_p was the foot of RPC, 0.21 V under pgr, so at slow it sat at
+   0.33 V, under the 0.48 V that the stacked sink in the bias tree needs
+   (see the bias tree). ib_csa_p now draws M2R's current through RPS, 20 mV
+   under pgr, and sits at 0.53 V at slow. MPC's gate cgp, MRYC's gate and
+   lgp come from a branch of their own, the diode MPD (a copy of M2R) over
+   RPC, with MNB and MNBC (copies of M5R and MNC, MNBC narrower) sinking
+   10 uA. lgp sits within 6 mV of where it was at every corner.
+
 Bias tree
 ---------
 
@@ -269,6 +317,13 @@ ib_csa_p cascode in triode at slow
    ib_csa_p sits at 0.33 V, RPC's 0.2 V under Vsg(M2R) from vdd, while the
    stacked cascode diode holds MN2's drain near one Vgs. Not fixed.
    ib_csa_p is 2 % low at slow.
+
+ib_csa_p cascode held at slow
+   With ib_csa_p 20 mV under pgr (see the CSA entry), the op bench gives
+   MN2C 75 mV at slow and 121 mV at slow_hot, and ib_csa_p is 10.06 uA at
+   slow, where it was 9.87 uA. M1 follows it and carries 1.001 to
+   1.018 mA over the corners, against 0.985 to 1.012 mA before, the most
+   at slow_hot.
 
 Integration
 -----------

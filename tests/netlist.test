@@ -50,9 +50,9 @@ test netlist-find-bad-terminal {an unknown terminal name fails} -body {
 } -returnCodes error -match glob -result "device pattern has terminal 'collector'*"
 
 test netlist-rows {the rows of the loop list are read in order, comments skipped} -body {
-    set rows [netlist::read_rows [file join $here .. benches loops.txt] 8 "loop list"]
-    list [llength [lindex $rows 0]] [lindex $rows 0 0] [lindex $rows end 0]
-} -result {8 csa replica}
+    set rows [netlist::read_rows [file join $here cases loop_rows.txt] 8 "loop list"]
+    list [llength $rows] [llength [lindex $rows 0]] [lindex $rows 0 0] [lindex $rows end 0]
+} -result {2 8 csa shaper}
 
 test netlist-rows-short {a row with too few fields fails} -body {
     netlist::read_rows [file join $here cases short_row.txt] 8 "loop list"

@@ -113,20 +113,27 @@ at 20 mV or more at every corner.
 The figures below come from the op bench on the schematic at the four
 corners of the locked limits. Without `--schematic` the same bench reads the
 extracted core, in which it finds all 26 fingers of M1 and every other
-finger by their nets. There the least margin of M1 to M5 is 54.5, 73.4, 25.4
-and 26.2 mV at typical, slow, slow_hot and fast.
+finger by their nets. There the least margin of M1 to M5 is 56.1, 78.9, 28.9
+and 24.7 mV at typical, slow, slow_hot and fast.
 
 | Device | Role | typical | slow | slow_hot | fast |
 |---|---|---|---|---|---|
-| M1 | input | 841 | 756 | 706 | 861 |
-| M2 | folding source, least of 11 slices | 74 | 89 | 58 | 135 |
-| M3 | PMOS cascode | 397 | 209 | 224 | 515 |
-| M4 | NMOS cascode | 154 | 287 | 172 | 25 |
-| M5 | output sink | 54 | 73 | 25 | 41 |
-| MBN | PMOS-side booster | 61 | 76 | 65 | 44 |
-| MBP | NMOS-side booster | 185 | 169 | 180 | 187 |
-| MLBP, MLBPC | booster load and its cascode | 71, 95 | 116, 184 | 67, 43 | 28, 22 |
-| M2R, M5R | mirror references | 62, 81 | 102, 127 | 62, 78 | 23, 20 |
+| M1 | input | 843 | 755 | 709 | 864 |
+| M2 | folding source, least of 11 slices | 72 | 89 | 54 | 132 |
+| M3 | PMOS cascode | 399 | 206 | 227 | 519 |
+| M4 | NMOS cascode | 152 | 282 | 169 | 23 |
+| M5 | output sink | 56 | 79 | 29 | 44 |
+| MBN | PMOS-side booster | 61 | 73 | 65 | 47 |
+| MBP | NMOS-side booster | 184 | 166 | 178 | 187 |
+| MLBP, MLBPC | booster load and its cascode | 59, 110 | 81, 228 | 52, 63 | 29, 22 |
+| M2R, M5R | mirror references | 62, 80 | 97, 99 | 57, 79 | 30, 53 |
+| MPC, MNC | level shifts of M2R and M5R (csa_ref) | 114, 176 | 197, 288 | 94, 167 | 25, 72 |
+| MNB, MNBC | sink of the cascode gate cgp (csa_ref) | 60, 225 | 69, 58 | 47, 41 | 43, 414 |
+| MN0 | NMOS mirror reference (baseline) | 54 | 85 | 52 | 22 |
+| MN1, MN1C | Vx copy sink and its cascode (baseline) | 58, 250 | 81, 68 | 51, 58 | 35, 449 |
+| MN3, MN3C | 10 uA share and its cascode (baseline) | 55, 147 | 87, 276 | 54, 137 | 23, 27 |
+| MPREF, MPCR | source reference and its cascode (baseline) | 61, 111 | 99, 191 | 59, 87 | 26, 26 |
+| MN2, MN2C | ib_csa_p sink and its cascode (bias) | 136, 296 | 219, 75 | 114, 121 | 57, 527 |
 
 `make op` prints the rest. The devices below stay short of 20 mV at some
 corner and were left so, because holding them would cost more than their
@@ -134,32 +141,37 @@ saturation is worth. Margins are in mV.
 
 | Device | typical | slow | slow_hot | fast | Measured effect |
 |---|---|---|---|---|---|
-| MFN (FVF input, NMOS side) | 77 | 394 | 277 | -206 | FVF loop gain 26.4 dB at fast against 40.6 dB at typical, fold 105 mV below Vx at fast |
-| MFBN (FVF shunt, NMOS side) | 98 | -72 | -69 | 205 | FVF loop gain 30.9 and 31.5 dB at slow and slow_hot, fold within 8 mV of Vx there |
-| MFP (FVF input, PMOS side) | 251 | 468 | 454 | 9 | src4 19 mV above Vy at fast |
-| MLFP (FVF feed, PMOS side) | 227 | 112 | -2 | 365 | with MFBP below, src4 35 mV under Vy at slow_hot |
-| MFBP (FVF shunt, PMOS side) | 59 | -22 | -110 | 155 | FVF loop gain 11.3 dB at slow_hot against 17.6 dB at typical |
-| MNC (level shift of M5R) | -38 | 57 | -66 | -112 | none on the signal, its Vds and M5R's add up to Vgs(M5R), 0.21 V at fast |
-| MPC (level shift of M2R) | 97 | 177 | 72 | 16 | none on the signal, its Vsd and M2R's add up to Vsg(M2R) |
+| MFN (FVF input, NMOS side) | 75 | 396 | 269 | -210 | FVF loop gain 26.3 dB at fast against 40.6 dB at typical, fold 109 mV below Vx at fast |
+| MFBN (FVF shunt, NMOS side) | 101 | -74 | -62 | 208 | FVF loop gain 30.6 and 32.4 dB at slow and slow_hot, fold within 9 mV of Vx there |
+| MFP (FVF input, PMOS side) | 251 | 478 | 453 | -2 | src4 21 mV above Vy at fast |
+| MLFP (FVF feed, PMOS side) | 228 | 105 | 1 | 376 | with MFBP below, src4 33 mV under Vy at slow_hot |
+| MFBP (FVF shunt, PMOS side) | 59 | -32 | -109 | 164 | FVF loop gain 11.5 dB at slow_hot against 17.6 dB at typical |
 | M7, M8 (shaper output sink) | -50, -49 | -40, -40 | -65, -63 | -58, -56 | shaper loop gain 42.6 dB at fast, pzo within 0.5 mV of bl |
-| M7C (shaper sink diode cascode) | 76 | 210 | 58 | -49 | its Vds and M7's add up to Vgs(M7), 0.17 V at fast |
-| MN1C (baseline, Vx copy sink) | 93 | -115 | -95 | 336 | Vx copy current 4 % low at slow, bl 0.5 mV under in |
-| MN3C (baseline, 10 uA share) | 12 | 91 | 6 | -64 | share 0.8 % high at fast, replica current within 0.2 % |
-| MPREF (baseline, source reference) | 52 | 86 | 49 | 16 | none measured apart from the fold offset, bl 3.4 mV under in at fast |
-| MN2C (bias, ib_csa_p cascode) | 110 | -108 | -80 | 356 | ib_csa_p 2 % low at slow |
+| M7C (shaper sink diode cascode) | 76 | 210 | 58 | -48 | its Vds and M7's add up to Vgs(M7), 0.17 V at fast |
 
 The FVF devices cannot all be saturated over the supply range, because the
 FVF node follows vdd through its reference while the shunt device's gate is
 set from ground (see `doc/failures.rst`). The boosters absorb the offsets
-that they leave: src4 sits 35 mV under Vy at slow_hot and 19 mV over it at
-fast, and M4 and M5 keep 25 mV there. Holding the shaper's sink out of
-triode at rest (MNC of 3 um, so Vcn rises) raises the shaper loop gain at
-fast from 42.6 to 49.0 dB, but doubles the INL at fast (0.06 to 0.13 % up to
-100 fC, 0.18 to 0.49 % up to 150 fC) and still leaves M7C 120 mV in triode,
-so the sink keeps its low Vds. MNC, MPC, M7C, MN1C, MN3C and MN2C sit in
-self-biased cascode stacks in which two devices share one Vgs, or below a
-node that the low supply pulls down (vgc and ib_csa_p at slow), so a
-change of topology, not of size, would be needed to clear them.
+that they leave: src4 sits 33 mV under Vy at slow_hot and 21 mV over it at
+fast, and M5 keeps 29 mV at slow_hot and M4 23 mV at fast. Holding the
+shaper's sink out of triode at rest (MNC of 3 um, so Vcn rises) raises the
+shaper loop gain at fast from 42.6 to 49.0 dB, but doubles the INL at fast
+(0.06 to 0.13 % up to 100 fC, 0.18 to 0.49 % up to 150 fC) and still leaves
+M7C 120 mV in triode, so the sink keeps its low Vds.
+
+In csa_ref, MNC is a diode from ibn to na, so it no longer shares Vgs(M5R)
+with M5R. ngr hangs 0.2 V under ibn on RNC, whose 1.2 uA MPS returns to
+ibn, so M5R keeps its 10 uA within 1.5 %. MPC and M2R still share
+Vsg(M2R), and MPC is 28 um with its n-well on vdd, which keeps its Vsg at a
+lower Vdsat. ib_csa_p draws M2R's current through RPS, 20 mV under pgr,
+while MPC's gate cgp and the booster load gates lgp come from their own
+branch (MPD, RPC, MNB and MNBC), so the bias tree's stacked sink keeps
+0.53 V at slow. In the baseline block the NMOS mirror runs at W/L 20 with
+cascodes at W/L 40, and its gate line n0 hangs 0.17 V under the cascode
+gate on RNB, so MN0 and every output sit at 0.16 to 0.20 V of Vds. Two
+devices then fit under vgc at slow and under vg (0.33 V) at fast. With
+ib_csa_p at its full 10 uA at slow and slow_hot, M1 carries 1.001 to
+1.018 mA over the corners on the schematic, the most at slow_hot.
 
 ## Not yet built
 
