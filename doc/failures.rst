@@ -2,8 +2,8 @@ Design failures
 ===============
 
 Each failure met while designing the channel, with its cause and the fix that
-was made. Figures name the bench and corner that showed them, and all come
-from the schematic.
+was made. Figures name the bench and corner that showed them. They come from
+the schematic unless an entry names the extracted core.
 
 Baseline block
 --------------
@@ -37,7 +37,9 @@ I_rep of 10 to 15 nA with a 25 % spread
 
 Replica loop phase margin of 31 degrees
    With 5 pF of compensation and L = 4 um followers the replica loop rang.
-   Followers at L = 2 um and 10 pF of compensation give 69 to 72 degrees.
+   Followers at L = 2 um and 10 pF of compensation give 70.6 to 73.3
+   degrees (loops bench in ``signoff run signoff/sarpik.toml``, extracted
+   core in the schematic channel).
 
 Follower tails at 10 mV over saturation at fast
    The op bench at fast gave MTA and MTB 10 mV over their saturation
@@ -49,15 +51,15 @@ Source reference and its cascode share one Vsg
    MPREF keeps 16 mV at fast, where the Vx drop is only 0.18 V. A 40 um
    MPREF and 40 um outputs gave it 34 mV but put MPCR 27 mV into triode,
    because the Vsd of MPCR and MPREF add up to Vsg(MPREF), so the 20 um
-   devices were kept and MPREF is listed in the README.
+   devices were kept at first. The entry after the next gives the fix.
 
 Vx copy sink cascode in triode at slow
    The op bench shows MN1C 115 mV into triode at slow and 95 mV at
    slow_hot, and MN3C 64 mV at fast. vgc sits one Vsg(MPX) under Vx, at
    0.32 V on the low supply, and vg follows bl down to 0.35 V at fast, while
-   the stacked cascode diode holds the sinks' drains near one Vgs. Not
-   fixed. The Vx copy current is 4 % low at slow and bl sits 0.5 mV under
-   in there.
+   the stacked cascode diode holds the sinks' drains near one Vgs, which
+   left the Vx copy current 4 % low at slow and bl 0.5 mV under in there.
+   The next entry gives the fix.
 
 Sink cascodes under vgc and vg, source reference at fast
    The op bench read MN1C 115 and 95 mV under its saturation voltage at
@@ -90,8 +92,11 @@ Cascode bias diode too narrow
 Output sink cascode in triode at fast
    The long, wide NMOS mirror had only 0.18 V of Vgs at fast, so its
    cascode went into triode, with a 3 % mirror error and -2.6 mV of offset.
-   The mirror now has L = 0.25 um and its cascodes 1 um. L = 0.2 um gave
-   2.1 mV of offset sigma and L = 0.3 um the triode again.
+   The mirror was shortened to L = 0.25 um with 1 um cascodes (L = 0.2 um
+   gave 2.1 mV of offset sigma and L = 0.3 um the triode again). It now
+   stands at L = 0.5 um (M7 and M8 300 um wide) with 1 um cascodes, and
+   the op bench reads it in triode at rest (see Output sink in triode at
+   rest).
 
 Gm below 3 mS at slow_hot
    The OTA's transconductance fell to 2.8 mS at slow_hot, which lengthens
@@ -225,7 +230,9 @@ M1 current moved by M2's gate leakage
 Start-up of 612 us at slow
    With 3 MOhm and 15 pF on M2's gate, the gate is held at vdd after the
    supply ramp and decays slowly, so M2 stays off. The filter is 1.5 MOhm
-   with 10 pF, which gives 248 us at slow.
+   with 10 pF, which gives 242 us at slow and 136 to 242 us over the
+   corners (startup bench in ``signoff run signoff/sarpik.toml``, extracted
+   core in the schematic channel).
 
 Bias-tree noise at fast
    Noise from the bias tree entered the new booster loads through ibp. A

@@ -13,7 +13,7 @@ a DC baseline by about 1 mV/fC.
 The CSA's cascodes are regulated. Each booster is a common-source stage whose
 source sits on the low-impedance node of a flipped voltage follower, and the
 follower's matched input device sits on a reference (Vx near vdd - 0.2 V,
-Vy near 0.15 V). The cascode sources therefore settle at the references
+Vy near 0.19 V). The cascode sources therefore settle at the references
 without any follower in the signal path, and csa_out can rise the 0.2 V of a
 100 fC pulse above its rest level (0.52 V at the slow corner) with the low
 supply. The baseline block makes the shaper's reference bl
@@ -25,7 +25,8 @@ MOS drives the gates of both.
 ```
  cal --||-- Ctest 200 fF
             |
- strip 5 pF +-- in --[ csa: M1..M5, boosters, Cf 0.5 pF, Mf, Ccomp ]-- csa_out
+ strip 5 pF +-- in --[ csa (drawn): M1..M5, boosters, Cf 0.5 pF, Mf, Ccomp ]-- csa_out
+                    [ csa_ref: reference currents, Vx, Vy, gate filters ]
                                                                              |
                  +------------[ pz: C0 8 x 0.5 pF || Rpz = 8 x Mf ]-----------+
                  |
@@ -48,13 +49,45 @@ MOS drives the gates of both.
 | out | output | shaped pulse, falls from bl by about 1 mV/fC, load 1 pF |
 | bl | output | baseline voltage, the reference of out for the next stage |
 
+## Drawn core
+
+The csa cell is drawn in Magic Tcl (`layout/csa.tcl`, `make layout`) with the
+kit's own Magic device generators: M1 to M5, M2R and M5R, both boosters and
+their FVFs with their loads and degeneration resistors, Cf, Mf, Ccomp and
+CBN. The CSA's reference currents, its Vx and Vy references and the RC
+filters of the M2, M5, Vx and Vy gates stand in the schematic-only cell
+csa_ref, so the core stays compact. The script takes every device size
+from the schematic netlist `build/csa.spice`, and its cell is 34306 um2.
+
+The matching that the core needs is drawn as follows. M1's 26 fingers stand
+in one row with a dummy finger inside its ring at each end, tied to vss.
+The eleven M2 slices stand in one row with the two halves of M2R beside
+the centre slice, so that the mirror ratio holds against gradients, and a
+Metal5 strap feeds vdd along the row. MBN and MFN, and MBP and MFP, are
+common-centroid pairs (ABBA). M5R stands between the two halves of M5. Cf
+sits under M1, so that in runs straight down from M1's gate bar to its
+bottom plate, with Mf and Ccomp beside it. Every port and every inner net
+that a bench probes is labelled on metal in the top cell.
+
+`signoff run signoff/csa.toml` (kind analog) ends in SIGNOFF PASS: zero
+errors in the kit's KLayout DRC, an LVS match, and csa_gain and the ENC on
+the extracted core inside the schematic channel at every corner, with the
+planted layout slip (one M2 slice's drain strapped to vdd) caught by LVS.
+`doc/csa_layout.png` is made from the GDS by `make picture`
+(`layout/picture.py`).
+
+![Drawn CSA core](doc/csa_layout.png)
+
 ## Results
 
-Every figure below comes from `signoff run signoff/sarpik.toml` on the
-schematic netlists with their estimated wire loads, at the four corners of
-the locked limits. No layout has been extracted yet, so none of them is
-post-layout, although the specification asks for the extracted core on the
-CSA gain and ENC rows. CI makes the same run on every landing.
+Every figure below comes from `signoff run signoff/sarpik.toml` at the four
+corners of the locked limits. In every bench the csa core is its extracted
+layout (capacitance only) and the other blocks are their schematic netlists
+with estimated wire loads, so each figure is from the extracted core in the
+schematic channel. signoff's table marks every row "met on the schematic",
+because those blocks stay schematic; `signoff run signoff/csa.toml` holds
+csa_gain and the ENC as met on the extracted core alone, with the same
+figures. CI makes both runs on every landing.
 
 | Corner | Process | vdd (V) | Temperature (C) | Resistors, capacitors |
 |---|---|---|---|---|
@@ -65,56 +98,65 @@ CSA gain and ENC rows. CI makes the same run on every landing.
 
 | Row (bench) | Limit | typical | slow | slow_hot | fast |
 |---|---|---|---|---|---|
-| CSA open-loop gain (csa_gain) | at least 75 dB | 81.0 | 80.0 | 79.7 | 80.1 |
-| ENC at 5 pF (enc) | at most 600 e- | 449 | 408 | 512 | 474 |
-| Conversion gain (channel) | 0.85 to 1.15 mV/fC at typical, 0.7 to 1.3 elsewhere | 0.986 | 0.914 | 0.883 | 1.069 |
-| INL, 1 to 100 fC (channel) | at most 1 % | 0.038 | 0.024 | 0.034 | 0.072 |
-| Peaking time (channel) | 63 to 117 ns | 81.8 to 82.4 | 92.4 to 93.1 | 102.2 to 102.9 | 71.5 to 71.9 |
-| Undershoot after 100 fC (undershoot) | at most 2 % | 0.095 | 0.050 | 0.124 | 0.158 |
-| Tail from 1.2 us after 100 fC (undershoot) | at most 1.5 % | 0.015 | 0.015 | 0.010 | 0.011 |
-| Power at 1.2 V, idle (power) | at most 3 mW | 2.53 | | | |
-| CSA loop phase margin (loops) | at least 60 deg | 72.7 | 71.0 | 73.2 | 75.8 |
-| NMOS booster phase margin (loops) | at least 45 deg | 91.6 | 91.5 | 91.6 | 92.3 |
-| PMOS booster phase margin (loops) | at least 45 deg | 89.7 | 89.8 | 89.6 | 93.5 |
-| NMOS-side FVF phase margin (loops) | at least 45 deg | 87.0 | 91.1 | 90.6 | 104.2 |
-| PMOS-side FVF phase margin (loops) | at least 45 deg | 95.2 | 96.7 | 105.3 | 106.2 |
-| Shaper loop phase margin (loops) | at least 60 deg | 88.0 | 87.0 | 91.4 | 87.7 |
-| Baseline follower phase margin (loops) | at least 60 deg | 95.1 | 94.6 | 95.5 | 95.4 |
-| Baseline replica loop phase margin (loops) | at least 45 deg | 68.7 | 71.6 | 71.2 | 65.2 |
-| Start-up, csa_out and out within 1 mV (startup) | at most 500 us | 189 | 229 | 222 | 131 |
+| CSA open-loop gain (csa_gain) | at least 75 dB | 80.18 | 78.85 | 78.92 | 80.02 |
+| CSA gain, 30 mismatch samples, least (csa_gain) | at least 75 dB | 77.21 | | | 77.42 |
+| ENC at 5 pF (enc) | at most 600 e- | 471 | 427 | 534 | 495 |
+| Conversion gain (channel) | 0.85 to 1.15 mV/fC at typical, 0.7 to 1.3 elsewhere | 0.978 | 0.908 | 0.876 | 1.061 |
+| INL, 1 to 100 fC (channel) | at most 1 % | 0.033 | 0.033 | 0.045 | 0.064 |
+| Peaking time (channel) | 63 to 117 ns | 82.1 to 82.7 | 92.7 to 93.5 | 102.7 to 103.6 | 71.5 to 72.0 |
+| Undershoot after 100 fC (undershoot) | at most 2 % | 0.086 | 0.041 | 0.116 | 0.142 |
+| Tail from 1.2 us after 100 fC (undershoot) | at most 1.5 % | 0.011 | 0.009 | 0.008 | 0.011 |
+| Undershoot after 2 fC (undershoot) | at most 2 % | 0.082 | 0.039 | 0.114 | 0.146 |
+| Power at 1.2 V, idle (power) | at most 3 mW | 2.58 | | | |
+| Least margin of M1 to M5 over vdsat (op) | at least 20 mV | 56.1 | 78.9 | 28.9 | 24.7 |
+| CSA loop phase margin (loops) | at least 60 deg | 73.2 | 71.7 | 73.4 | 75.8 |
+| NMOS booster phase margin (loops) | at least 45 deg | 89.7 | 89.4 | 89.8 | 90.3 |
+| PMOS booster phase margin (loops) | at least 45 deg | 88.7 | 89.2 | 88.7 | 92.3 |
+| NMOS-side FVF phase margin (loops) | at least 45 deg | 87.9 | 92.4 | 91.4 | 104.6 |
+| PMOS-side FVF phase margin (loops) | at least 45 deg | 110.1 | 112.7 | 126.0 | 112.6 |
+| Shaper loop phase margin (loops) | at least 60 deg | 87.8 | 86.8 | 91.4 | 87.5 |
+| Baseline follower phase margin (loops) | at least 60 deg | 95.0 | 94.6 | 95.5 | 95.7 |
+| Baseline replica loop phase margin (loops) | at least 45 deg | 72.2 | 72.5 | 73.3 | 70.6 |
+| M5R reference loop phase margin (loops) | at least 45 deg | 107.8 | 109.7 | 108.9 | 106.3 |
+| Baseline mirror reference loop phase margin (loops) | at least 45 deg | 78.6 | 82.4 | 79.5 | 77.3 |
+| Start-up, csa_out and out within 1 mV (startup) | at most 500 us | 193 | 242 | 227 | 136 |
 | Model against transistors at 50 fC (model) | at most 3 % | not built | | | |
 
 The peaking time is printed for each pulse from 1 to 100 fC, so each cell
-gives the range. The mismatch run (30 fixed-seed samples at typical) gives at
-most 0.34 % undershoot and 0.26 % tail after 100 fC. The stretch rows give an
-ENC of 449 e- at typical against 400 (missed) and an INL of 0.10 % up to
-150 fC at typical against 0.5 % (met). The undershoot bench also prints the
-undershoot after 2 fC, where the pole-zero match shows.
+gives the range. The mismatch runs (30 fixed-seed samples at typical) give
+at most 0.21 % undershoot and 0.14 % tail after 100 fC, and 0.69 %
+undershoot after 2 fC. The stretch rows give an ENC of 471 e- at typical
+against 400 (missed) and an INL of 0.10 % up to 150 fC at typical against
+0.5 % (met). A Rpz of seven Mf copies moves the undershoot after 2 fC by
+about 0.3 % of the peak (`doc/crossings.rst`), so that row watches the
+pole-zero match.
 
 The charge of every test pulse is the source's step times Ctest as
 simulated at that corner, measured by its admittance into the virtual ground
 at 1 kHz, so the gain, INL and ENC follow the capacitor corner. The ENC is
 taken on out - bl, because the next stage uses bl as the reference of out.
+The runs at the crossings of the specification's ranges (`make crossings`,
+on the schematic) are recorded in `doc/crossings.rst`. At four of them the
+least margin of M1 to M5 misses 20 mV, which `signoff/pending` lists.
 Figures that are not yet met or not yet built stand in `signoff/pending`.
 
 ## Operating point
 
-The op bench (`make op`, or `signoff sim signoff/sarpik.toml op --corner C
---schematic`) solves the channel's operating point and prints, for every
-device that `benches/op.txt` lists, its margin over saturation in mV, which
-is vds less vdss as the PSP model reports them (source to drain for PMOS). `tcl/op.tcl` finds each device inside its subcircuit by the nets on
-its drain, gate, source and bulk and by its model, so it also finds the
-renumbered devices of an extracted core, and it takes the least margin
-where several instances match (the eleven slices of M2). It fails when a
-listed device matches nothing and when the channel does not rest in a
-working state. The row `csa_op_margin` holds the least margin of M1 to M5
-at 20 mV or more at every corner.
+The op bench (`make op`, or `signoff sim signoff/sarpik.toml op --corner C`)
+solves the channel's operating point and prints, for every device that
+`benches/op.txt` lists, its margin over saturation in mV, which is vds less
+vdss as the PSP model reports them (source to drain for PMOS). `tcl/op.tcl`
+finds each device inside its subcircuit by its model and the nets on its
+drain, gate, source and bulk, so it finds the renumbered fingers of the
+extracted core, and it takes the least margin where several fingers or
+slices match. It fails when a listed device matches nothing and when the
+channel does not rest in a working state. The row `csa_op_margin` holds the
+least margin of M1 to M5 at 20 mV or more at every corner.
 
-The figures below come from the op bench on the schematic at the four
-corners of the locked limits. Without `--schematic` the same bench reads the
-extracted core, in which it finds all 26 fingers of M1 and every other
-finger by their nets. There the least margin of M1 to M5 is 56.1, 78.9, 28.9
-and 24.7 mV at typical, slow, slow_hot and fast.
+The figures below come from the op bench with the extracted core in the
+schematic channel, at the four corners of the locked limits; the least
+margin of M1 to M5 is 56.1, 78.9, 28.9 and 24.7 mV at typical, slow,
+slow_hot and fast (`signoff run signoff/sarpik.toml`).
 
 | Device | Role | typical | slow | slow_hot | fast |
 |---|---|---|---|---|---|
@@ -175,20 +217,19 @@ ib_csa_p at its full 10 uA at slow and slow_hot, M1 carries 1.001 to
 
 ## Not yet built
 
-The drawn CSA core (Magic Tcl layout, DRC, LVS and the post-layout benches of
-`make layout extract`), its configuration of kind analog, the Verilog-A model
-with `make model-check`, `make datasheet`, the planted faults that come with
-the model and the layout, and the runs at the crossings of the specification's
-ranges are not built yet. Each stands as a row in `signoff/pending`. Mismatch
-is simulated on the undershoot and tail rows only, and no bench covers supply
-rejection yet.
+The Verilog-A model with its bench and `make model-check`, `make datasheet`
+and the model's planted fault are not built yet. Each stands as a row in
+`signoff/pending`. No bench covers supply rejection yet.
 
 ## Using it
 
-You need the IHP SG13G2 kit under `$PDK_ROOT`, xschem, ngspice, tclsh with
-tcllib, and `signoff`. The two commands are:
+You need the IHP SG13G2 kit under `$PDK_ROOT`, xschem, ngspice, Magic,
+KLayout's Python (`$PYTHON_EXE`), tclsh with tcllib, and `signoff`. The
+main commands are:
 
-    make sim CORNER=typical    # whole channel, 1 to 150 fC pulses
+    make sim CORNER=slow       # whole channel, 1 to 150 fC pulses
+    make enc                   # ENC from .noise
+    make layout extract        # Magic Tcl core, then post-layout benches
     make check                 # tests, then signoff run on every configuration
 
 `make sim` takes typical, slow, slow_hot or fast and refuses any other name.
@@ -196,7 +237,12 @@ It prints each pulse's delivered charge, peak and peaking time, then the gain
 of the best-fit line, the INL from 1 to 100 fC and the INL up to 150 fC.
 `make enc` prints the ENC at the typical corner with the 5 pF detector it
 assumed, `make netlist` writes the leaf netlists into `build/`, and
-`make test` runs the tcltest cases of the measurement code.
+`make test` runs the tcltest cases of the measurement code. `make layout`
+draws the core into `build/layout/csa.gds`, `make extract` runs
+`signoff run signoff/csa.toml` (DRC, LVS, csa_gain and the ENC on the
+extracted core) and prints its table, `make picture` remakes
+`doc/csa_layout.png`, `make op` prints the saturation margins at every
+corner, and `make crossings` runs the crossing corners outside CI.
 
 ## Sign-off
 
@@ -205,25 +251,35 @@ checks. Its last line is the verdict, and only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is listed in
 `signoff/pending`, which CI prints. The limits are locked in
 `signoff/sarpik.limits.toml` and `signoff/csa.limits.toml` and are never
-changed. `signoff/sarpik.toml` lists the leaf blocks with their built
-netlists, the benches and the planted fault. Every bench is a plain ngspice
+changed. `signoff/sarpik.toml` (kind models) lists the leaf blocks with
+their built netlists, gives the csa core its layout key with
+`parasitics = "c"`, so that every bench simulates the extracted core, and
+holds the benches and the Rpz fault. `signoff/csa.toml` (kind analog) holds
+DRC, LVS, csa_gain and the ENC on the extracted core and the layout fault;
+its decks include the other leaf netlists through `benches/leaves.inc`.
+Every bench is a plain ngspice
 deck except loops, which is a command bench: it inserts a Tian probe into a
 copy of the netlist at each break point listed in `benches/loops.txt` and
-runs the two probe analyses for each loop.
+runs the two probe analyses for each loop, and op. Both find each device by
+its model and terminal nets, because the extracted core renumbers its
+devices and writes one device a finger.
 
 ## Files
 
 | Path | Contents |
 |---|---|
-| `cells/` | leaf blocks as xschem schematics: csa, pz, shaper, baseline, bias |
+| `cells/` | leaf blocks as xschem schematics: csa, csa_ref, pz, shaper, baseline, bias |
+| `layout/` | Magic Tcl script of the csa core, the EXTBlock step and the picture script |
 | `top/sarpik.sp` | channel top level with Ctest and the wire loads between blocks |
 | `benches/` | ngspice decks, their common fixture and the loop list |
-| `tcl/` | measurement code: ENC integrator, INL fit, pulse and settling measures, Tian loop probe |
+| `tcl/` | measurement code: ENC integrator, INL fit, pulse and settling measures, netlist reader, Tian loop probe, op margins |
 | `tests/` | tcltest cases, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
-| `doc/` | design review, design failures and recorded attempts |
+| `crossings/` | configuration of the crossing runs, outside CI |
+| `doc/` | design review, design failures, crossing runs, recorded attempts and the layout picture |
 
 ## Packages
 
-CI installs make, patch, tcl and tcllib from Debian. xschem, ngspice, signoff
-and the IHP SG13G2 kit come with the machine image.
+CI installs make, patch, tcl and tcllib from Debian. xschem, ngspice, Magic,
+KLayout with its Python, signoff and the IHP SG13G2 kit come with the
+machine image.
