@@ -186,6 +186,20 @@ proc param {instance key} {
     return [dict get $::netlist $instance $key]
 }
 
+# Row of the halves of two matched devices, each half ng/2 fingers, from x
+# to the right
+proc pair_row {type x y halves} {
+    set previous {}
+    foreach {name instance} $halves {
+        set sz [size $instance 2]
+        if {$previous ne ""} {
+            set x [right_of $previous $type {*}$sz]
+        }
+        device $name $type {*}$sz $x $y
+        set previous $name
+    }
+}
+
 # Row of the eleven M2 slices with the two halves of M2R at the centre
 # slice, so that the mirror ratio holds against gradients
 set yP1 112.0
@@ -210,16 +224,7 @@ set yP2 80.0
 device M3 pmos {*}[size XM3] 49.0 $yP2
 device MLBN pmos {*}[size XMLBN] 77.0 $yP2
 device MLFN pmos {*}[size XMLFN] 99.0 $yP2
-set previous {}
-set x 113.0
-foreach {name instance} {MBP_a XMBP MFP_a XMFP MFP_b XMFP MBP_b XMBP} {
-    set sz [size $instance 2]
-    if {$previous ne ""} {
-        set x [right_of $previous pmos {*}$sz]
-    }
-    device $name pmos {*}$sz $x $yP2
-    set previous $name
-}
+pair_row pmos 113.0 $yP2 {MBP_a XMBP MFP_a XMFP MFP_b XMFP MBP_b XMBP}
 device MFBP pmos {*}[size XMFBP] [right_of MBP_b pmos {*}[size XMFBP]] $yP2
 
 # Input device with a dummy finger inside the ring at each end. M1 has its
@@ -263,16 +268,7 @@ device M5R nmos {*}[size XM5R] [right_of M5_a nmos {*}[size XM5R]] $yN
 device M5_b nmos {*}[size XM5 2] [right_of M5R nmos {*}[size XM5 2]] $yN
 
 # NMOS-side booster pair, common-centroid, and its follower
-set previous {}
-set x 126.0
-foreach {name instance} {MBN_a XMBN MFN_a XMFN MFN_b XMFN MBN_b XMBN} {
-    set sz [size $instance 2]
-    if {$previous ne ""} {
-        set x [right_of $previous nmos {*}$sz]
-    }
-    device $name nmos {*}$sz $x $yN
-    set previous $name
-}
+pair_row nmos 126.0 $yN {MBN_a XMBN MFN_a XMFN MFN_b XMFN MBN_b XMBN}
 device MFBN nmos {*}[size XMFBN] 147.5 $yN
 
 # Booster sinks

@@ -16,12 +16,8 @@ proc read_loops {path} {
     return $loops
 }
 
-set root [pwd]
-set work [ngspice::workdir]
-set netlist [ngspice::read_file [ngspice::env SIGNOFF_NETLIST]]
-set header [ngspice::read_file [ngspice::env SIGNOFF_HEADER]]
-set fixture [ngspice::expand [file join $root benches fixture.inc] $root]
-set vdd [ngspice::env SIGNOFF_VDD]
+set inputs [ngspice::bench_inputs]
+dict with inputs {}
 
 foreach loop [read_loops [file join $root benches loops.txt]] {
     lassign $loop name subckt path terminal model drain gate source

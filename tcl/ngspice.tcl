@@ -69,3 +69,14 @@ proc ngspice::run {work name deck} {
     }
     return $logPath
 }
+
+# Inputs of a command bench: the project root, its work folder, the netlist,
+# the model header, the channel fixture and the supply
+proc ngspice::bench_inputs {} {
+    set root [pwd]
+    return [dict create root $root work [ngspice::workdir] \
+        netlist [ngspice::read_file [ngspice::env SIGNOFF_NETLIST]] \
+        header [ngspice::read_file [ngspice::env SIGNOFF_HEADER]] \
+        fixture [ngspice::expand [file join $root benches fixture.inc] $root] \
+        vdd [ngspice::env SIGNOFF_VDD]]
+}

@@ -3,12 +3,8 @@
 source [file join [file dirname [info script]] ngspice.tcl]
 source [file join [file dirname [info script]] netlist.tcl]
 
-set root [pwd]
-set work [ngspice::workdir]
-set netlist [ngspice::read_file [ngspice::env SIGNOFF_NETLIST]]
-set header [ngspice::read_file [ngspice::env SIGNOFF_HEADER]]
-set fixture [ngspice::expand [file join $root benches fixture.inc] $root]
-set vdd [ngspice::env SIGNOFF_VDD]
+set inputs [ngspice::bench_inputs]
+dict with inputs {}
 
 # Match every listed device by its nets
 set queries {}
