@@ -115,8 +115,9 @@ lowest CSA gain and is run as well.
 Figures
 -------
 
-All from one ``make crossings`` run on the schematic. Phase margins are in
-degrees.
+All from one ``make crossings`` run on the schematic, made before the
+reference rework of csa_ref and the baseline block (the next section gives
+the run after it). Phase margins are in degrees.
 
 .. list-table::
    :header-rows: 1
@@ -294,6 +295,92 @@ degrees.
 
 Every loop keeps its phase margin and the CSA gain stays at 76.8 dB or more.
 The undershoot and tail rows hold everywhere.
+
+Figures after the reference rework
+----------------------------------
+
+A second ``make crossings`` run, on the schematic with the present csa_ref,
+baseline and bias sheets, gives these figures. Four runs of that pass were
+repeated one at a time with the same command, because the bench code
+changed under them while the pass ran (op at ``sf_1v08_hot``, loops at
+``ff_1v08_cold``, ``sf_1v08_hot`` and ``ss_bcs``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - M1 to M5 margin (mV)
+     - CSA gain (dB)
+     - Undershoot, 100 fC (%)
+     - Tail (%)
+     - Undershoot, 2 fC (%)
+   * - ``ss_1v32_cold``
+     - 103.2
+     - 81.56
+     - 0.037
+     - 0.014
+     - 0.044
+   * - ``ff_1v08_hot``
+     - 14.7 (missed)
+     - 77.38
+     - 0.197
+     - 0.019
+     - 0.203
+   * - ``ff_1v08_cold``
+     - 58.5
+     - 77.78
+     - 0.082
+     - 0.023
+     - 0.082
+   * - ``sf_1v08_hot``
+     - 26.4
+     - 78.76
+     - 0.154
+     - 0.015
+     - 0.155
+   * - ``sf_1v08_cold``
+     - 71.5
+     - 78.55
+     - 0.064
+     - 0.020
+     - 0.065
+   * - ``fs_1v08_hot``
+     - 16.7 (missed)
+     - 77.59
+     - 0.144
+     - 0.009
+     - 0.151
+   * - ``fs_1v08_cold``
+     - 64.8
+     - 77.62
+     - 0.055
+     - 0.014
+     - 0.060
+   * - ``ss_bcs``
+     - -4.3 (missed)
+     - 78.56
+     - 0.261
+     - 0.009
+     - 0.271
+   * - ``ff_wcs``
+     - -10.6 (missed)
+     - 78.58
+     - 0.075
+     - 0.016
+     - 0.078
+   * - ``ff_wcs_1v08``
+     - 24.9
+     - 76.83
+     - 0.101
+     - 0.025
+     - 0.096
+
+Every loop that was measured keeps its phase margin. At ``ss_bcs`` the loops
+bench stops at the PMOS-side FVF loop: ngspice reports a singular matrix at
+lgp in that probe run, so the fvf_p, shaper, baseline, replica and the two
+reference loops are not measured there (csa 78.9, boost_p 87.1, boost_n 91.6
+and fvf_n 90.0 degrees were). That case is not mended and stands in
+``signoff/pending``.
 
 Rows missed at the crossings
 ----------------------------

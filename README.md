@@ -137,7 +137,8 @@ at 1 kHz, so the gain, INL and ENC follow the capacitor corner. The ENC is
 taken on out - bl, because the next stage uses bl as the reference of out.
 The runs at the crossings of the specification's ranges (`make crossings`,
 on the schematic) are recorded in `doc/crossings.rst`. At four of them the
-least margin of M1 to M5 misses 20 mV, which `signoff/pending` lists.
+least margin of M1 to M5 misses 20 mV, and at one the loops bench stops on
+a singular matrix; `signoff/pending` lists both.
 Figures that are not yet met or not yet built stand in `signoff/pending`.
 
 ## Operating point
