@@ -5,7 +5,7 @@ The channel's plan (Sarpik architecture) was reviewed against the Sarpik
 specification before any design work, by working concrete cases through it by
 hand. A second reading of both documents later added cases 12 to 14, and a
 review of the landed channel, read from the model's own operating point of
-every MOS, added cases 15 to 22. Every case below
+every MOS, added cases 15 to 23. Every case below
 names the bench and row of ``signoff/sarpik.toml`` that covers it, and CI runs
 each of those benches at every corner.
 
@@ -232,3 +232,14 @@ each of those benches at every corner.
        taken as part of one device, and a pattern that matches none, or
        devices of different length or bulk, fails.
      - ``loops`` and ``op`` benches; ``tests/netlist.test``
+   * - 23
+     - Mirror and reference devices of csa_ref, the baseline block and the
+       bias tree (MNC, MPC, MN1C, MN3C, MPREF, MN2C) sit in triode at some
+       corner, because two devices of a self-biased stack share one Vgs.
+     - moderate
+     - MNC is a diode with its own resistor-biased gate line, MPC sits in an
+       n-well on vdd, the baseline's NMOS mirror runs at W/L 20 with a
+       resistor-set gate line, and ib_csa_p draws through RPS. Each keeps at
+       least 22 mV at every corner of the locked limits. The two new local
+       loops have their own rows.
+     - ``op`` bench; ``loops`` rows ``ngr_ref_pm`` and ``bl_mirror_pm``
