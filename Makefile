@@ -1,6 +1,7 @@
 # Sarpik build and checks
 
 CELLS := csa csa_ref pz shaper baseline bias
+MODELS := csa pz shaper
 CORNERS := typical slow slow_hot fast
 CORNER ?= typical
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
@@ -9,7 +10,7 @@ PYTHON_EXE ?= /opt/eda/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 NETLISTS := $(CELLS:%=build/%.spice)
 
-.PHONY: netlist layout extract picture sim enc test check clean
+.PHONY: netlist model layout extract picture sim enc test check clean
 
 netlist: $(NETLISTS)
 
@@ -19,6 +20,13 @@ build/%.spice: cells/%.sch
 	xschem -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' \
 	  --rcfile $(XSCHEMRC) -o build -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist $@ has no .subckt $*"; rm -f $@; exit 1; }
+
+# Behavioural model, one Verilog-A module a block
+model: $(MODELS:%=build/model/%.osdi)
+
+build/model/%.osdi: model/%.va
+	@mkdir -p build/model
+	openvaf $< -o $@
 
 # Drawn CSA core; Magic writes rppd without EXTBlock, so extblock.py adds it
 layout: build/layout/csa.gds
@@ -77,7 +85,7 @@ crossings: netlist
 test:
 	tclsh tests/all.tcl
 
-check: test netlist layout
+check: test netlist model layout
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || status=1; \
@@ -85,3 +93,29 @@ check: test netlist layout
 
 clean:
 	rm -rf build
+
+# Datasheet: its own benches, then doc/datasheet.rst and its plots from them,
+# from the sign-off run and from the model-check records. The two sims run
+# side by side on six and two cores.
+DATASHEET := datasheet/sarpik_datasheet.toml
+SIGNOFF_RUN ?= build/signoff/sarpik
+MODEL_CHECK ?= doc/model_check
+
+.PHONY: datasheet datasheet-inputs datasheet-sims
+
+datasheet: datasheet-sims
+	tclsh tcl/datasheet.tcl -signoff $(SIGNOFF_RUN) -runs build/datasheet -records $(MODEL_CHECK)
+
+datasheet-inputs:
+	@test -f $(SIGNOFF_RUN)/spec/values.csv || { \
+	  echo "$(SIGNOFF_RUN)/spec/values.csv is missing: run the sign-off first (make check)"; exit 1; }
+	@command -v gnuplot >/dev/null || { echo "missing tool: gnuplot (Debian package gnuplot-nox)"; exit 1; }
+
+datasheet-sims: datasheet-inputs netlist model layout
+	@mkdir -p build/datasheet; status=0; \
+	signoff sim $(DATASHEET) ds_psrr ds_overload ds_power --corner $$(echo $(CORNERS) | tr ' ' ,) \
+	  --samples 0 -j 6 --out build/datasheet/corners > build/datasheet/corners.log 2>&1 & corners=$$!; \
+	signoff sim $(DATASHEET) ds_enc --corner typical,slow_hot --samples 0 -j 2 \
+	  --out build/datasheet/enc > build/datasheet/enc.log 2>&1 & enc=$$!; \
+	wait $$corners || status=1; wait $$enc || status=1; \
+	cat build/datasheet/corners.log build/datasheet/enc.log; exit $$status

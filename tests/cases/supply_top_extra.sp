@@ -1,0 +1,10 @@
+* top for the supply meter tests
+.subckt top vdd vss in out
+Xamp in mid vdd vss amp
+Xnet mid out
++ vss net
+Xref vdd vss r ref
+Xwire mid vss cparasitic C=10f
+Rleak vdd mid 1meg
+.ends top
+Xtop vdd 0 in out top
