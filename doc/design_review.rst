@@ -5,9 +5,10 @@ The channel's plan (Sarpik architecture) was reviewed against the Sarpik
 specification before any design work, by working concrete cases through it by
 hand. A second reading of both documents later added cases 12 to 14, and a
 review of the landed channel, read from the model's own operating point of
-every MOS, added cases 15 to 23. Every case below
-names the bench and row of ``signoff/sarpik.toml`` that covers it, and CI runs
-each of those benches at every corner.
+every MOS, added cases 15 to 23. Cases 24 to 28 were met while building the
+behavioural model and the datasheet. Every case below names the bench and
+row of ``signoff/sarpik.toml``, or the ``make datasheet`` bench, that covers
+it, and CI runs each of those benches at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -243,3 +244,51 @@ each of those benches at every corner.
        least 22 mV at every corner of the locked limits. The two new local
        loops have their own rows.
      - ``op`` bench; ``loops`` rows ``ngr_ref_pm`` and ``bl_mirror_pm``
+   * - 24
+     - A CSA model that is an ideal voltage source behind one pole keeps
+       its full gain when C0 hides behind R0 above 2.7 MHz. The folded
+       cascode then drives 15 kOhm, its open-loop gain falls to about 230
+       and its charge gain drops by about 4 % in the shaper's band, so the
+       model read 4.1 % high at 50 fC.
+     - serious
+     - The CSA model is gm into rout and cout, with Cf, Mf and the
+       pole-zero network as its load, fitted on the loaded open-loop sweep.
+     - ``model`` bench, rows ``model_match`` and ``model_gain_typical``
+   * - 25
+     - Mf's current in the signal direction keeps rising with V (2.5 nA at
+       0.13 V, 3.1 nA at 0.34 V at typical), so no single pair of I_sat and
+       Ut fits the whole sweep.
+     - moderate
+     - I_sat and an effective Ut are fitted over the signal range, V below
+       0.3 V. Pile-up near the current limit is checked against the
+       transistors.
+     - ``model`` bench figures ``mf_isat_na`` and ``mf_ut_mv``;
+       ``make model-check``
+   * - 26
+     - The supply reaches out - bl in the shaper's band: at 2 to 2.5 MHz
+       the rejection is only 9 to 11 dB at typical, slow and slow_hot, and a
+       10 mV supply step gives 2.3 mV at out, the size of a 2.3 fC pulse.
+       The fold node is regulated to vxf, which follows vdd, so fold moves
+       by 0.88 of vdd, and M1 at L = 0.13 um (gds 0.65 mS against gm
+       15.6 mS) draws 0.57 mA/V more. That is an input offset of 0.035 of
+       vdd, which the baseline replica follows below 100 kHz, while in the
+       band the noise gain 1 + Cdet/Cf lifts it to 0.46 of vdd at csa_out.
+       At fast MFN leaves saturation, fold follows vdd by only 0.37 and the
+       rejection is 23.5 dB.
+     - moderate
+     - None in this release. Returning 30 % of the vxf filter capacitance
+       to vss instead of vdd was tried on a copy and gives 17 to 24 dB, but
+       the best share moves from corner to corner. The cure is a cascode
+       over M1, with the same in the baseline replica, which changes the
+       drawn core. The datasheet gives the rejection over frequency and
+       the step, so that the supply can be filtered to suit.
+     - ``make datasheet``, bench ``ds_psrr``
+   * - 27
+     - After 1 pC (ten times full scale), out is back within 1 mV in
+       0.6 us, but csa_out stays at its ceiling until Mf has carried the
+       charge away, about 180 us. A 10 fC pulse 50 us after the overload
+       has only 26 to 43 % of its normal height.
+     - moderate
+     - None: the recovery is set by Mf's current, which also sets the
+       decay. The datasheet gives the recovery time.
+     - ``make datasheet``, bench ``ds_overload``

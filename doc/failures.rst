@@ -431,3 +431,45 @@ MIM plate above the generator's limit
 rppd without EXTBlock
    Magic writes rppd without its EXTBlock layer, which the kit's LVS needs.
    ``layout/extblock.py`` adds it to the GDS that Magic writes.
+
+Model
+-----
+
+CSA model 2.5 % high in the shaper band
+   The first CSA model was an ideal voltage source behind a single pole.
+   Above 1/(2 pi R0 C0), near 2.7 MHz, C0 hides behind R0 and the folded
+   cascode drives 15 kOhm, so its open-loop gain falls to about gm R0 = 230
+   and the closed-loop charge gain drops by about 4 % between 0.5 and
+   10 MHz. The model kept its full gain, and its peak at 50 fC read 4.1 %
+   above the transistors' at typical. The CSA is now gm into rout and cout,
+   fitted by linear least squares on the loaded open-loop sweep with the
+   model's own loads, and the error is 1.25 %.
+
+Held-input sweep jumps between solutions
+   A DC sweep of in held by a source, meant to give the swing, jumped
+   between solutions below rest and took 4.5 minutes. The swing is taken
+   from 1 pC of each sign through a 2 pF bench capacitor.
+
+Feedback MOS current still rising at 0.3 V
+   In the signal direction Mf carries 2.5 nA at 0.13 V and 3.1 nA at 0.34 V
+   at typical, so a fit of I_sat (1 - exp(-V/Ut)) over the whole sweep gave
+   Ut of 45 mV. The fit keeps the signal range, V below 0.3 V, and gives an
+   effective Ut of 35 mV, above kT/q, with I_sat 2.69 nA.
+
+Input capacitance from two rise times came out negative
+   The 10 to 90 % rise of csa_out at 5 and 10 pF was meant to give the
+   unity-gain frequency and the input capacitance of a single pole. The
+   5 ns source edge takes most of the rise at 5 pF and the closed loop is
+   not one pole, so the input capacitance came out at -2.4 pF. The rise is
+   now only compared, model against transistors, at 50 fC.
+
+Shaper fitted over its whole tail read 1.5 % high at the peak
+   The transistor shaper's step response falls faster than three real
+   poles between 300 and 600 ns, so a fit over 1.5 us traded peak for tail.
+   The fit runs over the first 300 ns after the step, which holds the peak.
+
+Soft swing with limexp
+   ln(1 + limexp(u)) turns linear beyond limexp's knee, so the difference
+   of two such terms fell to zero and the CSA model rested at its floor.
+   The soft limits use max(u, 0) + ln(1 + exp(-|u|)). OpenVAF also rejects
+   floor as a parameter name and limexp inside a condition.
