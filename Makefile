@@ -119,3 +119,11 @@ datasheet-sims: datasheet-inputs netlist model layout
 	  --out build/datasheet/enc > build/datasheet/enc.log 2>&1 & enc=$$!; \
 	wait $$corners || status=1; wait $$enc || status=1; \
 	cat build/datasheet/corners.log build/datasheet/enc.log; exit $$status
+
+# Model check at typical and slow, outside CI: the model bench, the channel
+# bench and two transistor pile-up runs at each corner, against a charge
+# sweep and pile-up runs of the model; records in doc/model_check
+.PHONY: model-check
+
+model-check: model netlist layout
+	tclsh tcl/model_check.tcl typical slow

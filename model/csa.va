@@ -27,7 +27,7 @@ module sarpik_csa(in, out, ref);
     parameter real ut = 0.026 from (0:inf);
     parameter real ut_rev = 0.026 from (0:inf);
 
-    real v;
+    real v, source;
 
     // ln(1 + exp(u)) without overflow
     analog function real softplus;
@@ -50,11 +50,14 @@ module sarpik_csa(in, out, ref);
         I(out, in) <+ ddt(cf * V(out, in));
 
         // Mf: I_sat (1 - exp(-V/Ut)) in the signal direction, and the fitted
-        // law with the same slope at zero the other way
+        // law with the same slope at zero the other way. Its gate is held, so
+        // the current grows as exp(-dVs/(kT/q)) when its source, in, falls
+        // below rest (ref).
         v = V(out, in);
+        source = exp(min(V(ref, in) / $vt, 40));
         if (v >= 0)
-            I(out, in) <+ isat * (1 - exp(-v / ut));
+            I(out, in) <+ source * isat * (1 - exp(-v / ut));
         else
-            I(out, in) <+ isat * ut_rev / ut * (1 - exp(min(-v / ut_rev, 40)));
+            I(out, in) <+ source * isat * ut_rev / ut * (1 - exp(min(-v / ut_rev, 40)));
     end
 endmodule

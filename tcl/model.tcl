@@ -57,14 +57,22 @@ run_deck csa_open "CSA block, in held" [list \
     "Vcal calsrc 0 dc 1.0" "Vforce in 0 dc $in_v ac 1" ".control" "set num_threads=1" \
     "op" "ac dec 20 1 2g" "let a_re = real(v(xchan.csa_out))" \
     "let a_im = imag(v(xchan.csa_out))" "set wr_singlescale" "set wr_vecnames" \
-    "wrdata csa_open_ac.dat a_re a_im" ".endc"]
+    "wrdata csa_open_ac.dat a_re a_im" \
+    [format "dc Vforce %.6f %.6f -5u" $in_v [expr {$in_v - 0.005}]] \
+    "wrdata csa_open_up.dat v(xchan.csa_out)" ".endc"]
 lassign [read_columns csa_open_ac.dat "open-loop AC"] frequencies gain_re gain_im
 set openLoop [modelfit::open_loop $frequencies $gain_re $gain_im]
 
-# Swing: 1 pC of electrons and then of holes through a 2 pF bench capacitor,
-# each taken back after 1 us, drive csa_out to its ceiling and its floor.
-# The DC sweep of in held by a source jumps between solutions near the
-# floor, so the swing is taken from this record.
+# Ceiling: where the local gain of the held-in sweep upwards falls to 1 %
+# of the open-loop gain, because the closed loop compresses there, well
+# below the level that an overload reaches
+lassign [read_columns csa_open_up.dat "open-loop sweep upwards"] held swing
+set csaCeiling [modelfit::swing_edge $held $swing [dict get $openLoop a0]]
+
+# Floor: 1 pC of electrons and then of holes through a 2 pF bench capacitor,
+# each taken back after 1 us, drive csa_out to its limits. The held-in
+# sweep jumps between solutions below rest, so the floor is taken from
+# this record, and the overload ceiling is printed beside the fitted one.
 puts "model: CSA swing"
 run_deck csa_swing "CSA block, 1 pC each way" [list \
     "Vcal calsrc 0 dc 1.0" "Vbig bigsrc 0 dc 0.6 PWL(0 0.6 1u 0.6 1.005u 0.1 2u 0.1 2.005u 0.6\
@@ -73,18 +81,18 @@ run_deck csa_swing "CSA block, 1 pC each way" [list \
     "set wr_singlescale" "set wr_vecnames" "tran 0.2n 5u 0 1n" \
     "wrdata csa_swing.dat v(xchan.csa_out)" ".endc"]
 lassign [read_columns csa_swing.dat "swing record"] times values
-set csaCeiling {}
+set csaTop {}
 set csaFloor {}
 foreach t $times v $values {
-    if {$t > 1e-6 && $t < 2e-6 && ($csaCeiling eq "" || $v > $csaCeiling)} {
-        set csaCeiling $v
+    if {$t > 1e-6 && $t < 2e-6 && ($csaTop eq "" || $v > $csaTop)} {
+        set csaTop $v
     }
     if {$t > 3e-6 && $t < 4e-6 && ($csaFloor eq "" || $v < $csaFloor)} {
         set csaFloor $v
     }
 }
-if {$csaCeiling eq "" || $csaFloor eq "" || $csaCeiling < $in_v + 0.2 || $csaFloor > $in_v - 0.05} {
-    error "swing record does not reach a ceiling and a floor (ceiling '$csaCeiling', floor '$csaFloor')"
+if {$csaTop eq "" || $csaFloor eq "" || $csaTop < $csaCeiling || $csaFloor > $in_v - 0.05} {
+    error "swing record does not reach the ceiling and a floor (top '$csaTop', floor '$csaFloor')"
 }
 
 # Feedback MOS from a DC sweep of the current drawn from in, over the
@@ -105,6 +113,9 @@ foreach current $drawn vin $inSweep vout $outSweep {
     }
 }
 set law [modelfit::mf_law $volts $amps]
+
+# Thermal voltage at this corner, for the source term of the pole-zero MOS
+dict set law vt [expr {1.380649e-23 * ([ngspice::env SIGNOFF_TEMP] + 273.15) / 1.602176634e-19}]
 
 # Feedback admittance at 100 kHz, with the finite open-loop gain taken out
 set cdet 5e-12
@@ -222,6 +233,7 @@ print_figure a0_db %.2f [dict get $openLoop a0_db]
 print_figure unity_mhz %.1f [expr {[dict get $openLoop unity] * 1e-6}]
 print_figure csa_floor_v %.4f $csaFloor
 print_figure csa_ceiling_v %.4f $csaCeiling
+print_figure csa_overload_v %.4f $csaTop
 print_figure mf_isat_na %.4f [expr {[dict get $law isat] * 1e9}]
 print_figure mf_ut_mv %.3f [expr {[dict get $law ut] * 1e3}]
 print_figure mf_ut_rev_mv %.3f [expr {[dict get $law ut_rev] * 1e3}]

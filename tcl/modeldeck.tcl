@@ -30,14 +30,19 @@ proc modeldeck::cards {figures} {
 
 # The behavioural channel with the bench's detector, Ctest and test source
 # impedance. Both references sit at the CSA input's rest level, so no DC
-# current flows through R0, as in the transistor channel.
+# current flows through R0, as in the transistor channel. The nodeset
+# starts the operating point there, because from zero the source term of
+# Mf starts near exp(17) and the first iteration is singular.
 proc modeldeck::channel {figures} {
     return [list {*}[modeldeck::cards $figures] \
         ".param cdet=5p" "Cdet in 0 {cdet}" "Rcal calsrc cal 50" \
         "XCtest cal in cap_cmim w=11.5u l=11.5u" \
         [format "Vref ref 0 %.6f" [dict get $figures in_v]] \
-        "Ncsa in csa_out ref csa_fit" "Npz csa_out pzo pz_fit" "Nshaper pzo ref out shaper_fit" \
-        "Cload out 0 1p"]
+        "Ncsa in csa_out ref csa_fit" "Npz csa_out pzo ref pz_fit" "Nshaper pzo ref out shaper_fit" \
+        "Cload out 0 1p" \
+        [format ".nodeset v(in)=%.6f v(csa_out)=%.6f v(pzo)=%.6f v(out)=%.6f" \
+            [dict get $figures in_v] [dict get $figures in_v] [dict get $figures in_v] \
+            [dict get $figures in_v]]]
 }
 
 # Control lines that load the compiled blocks, which must exist

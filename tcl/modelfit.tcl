@@ -255,20 +255,24 @@ proc modelfit::rise_time {times values t0} {
 }
 
 
-# Current of the pole-zero MOS, copies of the feedback MOS's law
-proc modelfit::law_current {law copies v} {
+# Current of the pole-zero MOS, copies of the feedback MOS's law, with its
+# source lifted by rise above rest (law holds isat, ut, ut_rev and the
+# thermal voltage vt)
+proc modelfit::law_current {law copies v rise} {
     dict with law {}
+    set source [expr {exp(min(-$rise / $vt, 40.0))}]
     if {$v >= 0} {
-        return [expr {$copies * $isat * (1.0 - exp(-$v / $ut))}]
+        return [expr {$source * $copies * $isat * (1.0 - exp(-$v / $ut))}]
     }
-    return [expr {$copies * $isat * $ut_rev / $ut * (1.0 - exp(min(-$v / $ut_rev, 40.0)))}]
+    return [expr {$source * $copies * $isat * $ut_rev / $ut * (1.0 - exp(min(-$v / $ut_rev, 40.0)))}]
 }
 
 # Response of the pole-zero network and shaper to a drive record, for
 # rsh = 1. With w the voltage across C0 and the shaper input a virtual
-# ground, i = (V - w) / r0, C0 dw/dt = i - Ipz(w), then two first-order
-# sections of tau_rc and tau_lag carry -rsh i to the output. Each record
-# interval is cut into steps of at most dt, with exponential Euler steps.
+# ground, i = (V - w) / r0 and C0 dw/dt = i - Ipz(w), where the MOS's
+# source sits V - w above rest. Two first-order sections of tau_rc and
+# tau_lag then carry -rsh i to the output. Each record interval is cut
+# into steps of at most dt, with exponential Euler steps.
 proc modelfit::shaper_response {times drive c0 law copies r0 tauRc tauLag {dt 0.25e-9}} {
     set w 0.0
     set i 0.0
@@ -289,7 +293,7 @@ proc modelfit::shaper_response {times drive c0 law copies r0 tauRc tauLag {dt 0.
         for {set n 1} {$n <= $steps} {incr n} {
             set vMid [expr {$v0 + $dv * ($n - 0.5) / $steps}]
             set vEnd [expr {$v0 + $dv * double($n) / $steps}]
-            set force [expr {$vMid - $r0 * [modelfit::law_current $law $copies $w]}]
+            set force [expr {$vMid - $r0 * [modelfit::law_current $law $copies $w [expr {$vMid - $w}]]}]
             set w [expr {$w * $decayCr + (1.0 - $decayCr) * $force}]
             set iNew [expr {($vEnd - $w) / $r0}]
             set y1New [expr {$y1 * $decayRc - (1.0 - $decayRc) * ($i + $iNew) / 2.0}]
@@ -554,4 +558,23 @@ proc modelfit::solve3 {matrix vector} {
         lappend result [expr {[modelfit::det3 $m] / $d}]
     }
     return $result
+}
+
+# Edge of the linear swing on one side of rest: the output where the local
+# gain of a sweep that walks away from rest first falls below a share of the
+# open-loop gain
+proc modelfit::swing_edge {inputs outputs a0 {share 0.01}} {
+    modelfit::numbers "swing sweep" 3 $inputs $outputs
+    for {set index 1} {$index < [llength $inputs]} {incr index} {
+        set previous [expr {$index - 1}]
+        set dx [expr {[lindex $inputs $index] - [lindex $inputs $previous]}]
+        if {$dx == 0.0} {
+            error "swing sweep: two points at the same input"
+        }
+        set gain [expr {abs(([lindex $outputs $index] - [lindex $outputs $previous]) / $dx)}]
+        if {$gain < $share * $a0} {
+            return [lindex $outputs $previous]
+        }
+    }
+    error "swing sweep: the gain never falls below [expr {$share * 100}] % of the open-loop gain"
 }

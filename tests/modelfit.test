@@ -168,10 +168,26 @@ test pulse-height-rising {a pulse that rises from rest fails} -body {
     modelfit::pulse_height $times $values 1e-6
 } -returnCodes error -match glob -result {*no pulse*}
 
+test swing-edge-known {the edge of a sweep that saturates at a known level} -body {
+    set inputs {}
+    set outputs {}
+    for {set k 0} {$k <= 400} {incr k} {
+        set x [expr {-$k * 1e-6}]
+        lappend inputs $x
+        lappend outputs [expr {0.45 + 0.5 * tanh(-$x * 1e4 / 0.5)}]
+    }
+    set edge [modelfit::swing_edge $inputs $outputs 1e4]
+    expr {abs($edge - (0.45 + 0.5 * sqrt(0.99))) < 0.005}
+} -result 1
+
+test swing-edge-never {a sweep that keeps its gain fails} -body {
+    modelfit::swing_edge {0 -1e-6 -2e-6 -3e-6} {0.45 0.46 0.47 0.48} 1e4
+} -returnCodes error -match glob -result {*never falls*}
+
 puts "modelfit: shaper"
 
 test shaper-known {a known pole-zero network and shaper come back} -body {
-    set law [dict create isat 2.6e-9 ut 0.03 ut_rev 0.026]
+    set law [dict create isat 2.6e-9 ut 0.03 ut_rev 0.026 vt 0.0259]
     set times {0.0}
     set drive {0.0}
     for {set k 1} {$k <= 300} {incr k} {
@@ -188,7 +204,7 @@ test shaper-known {a known pole-zero network and shaper come back} -body {
 
 test shaper-flat {a record whose output does not move fails} -body {
     modelfit::shaper [lrepeat 30 0.0] [lrepeat 30 0.0] [lrepeat 30 0.0] 4e-12 \
-        [dict create isat 2.6e-9 ut 0.03 ut_rev 0.026] 8 {15e3 60e-9 5e-9}
+        [dict create isat 2.6e-9 ut 0.03 ut_rev 0.026 vt 0.0259] 8 {15e3 60e-9 5e-9}
 } -returnCodes error -match glob -result {*less than 1 mV*}
 
 test pz-branch-known {C0 and R0 from the admittance of the pole-zero branch} -body {

@@ -216,11 +216,36 @@ devices then fit under vgc at slow and under vg (0.33 V) at fast. With
 ib_csa_p at its full 10 uA at slow and slow_hot, M1 carries 1.001 to
 1.018 mA over the corners on the schematic, the most at slow_hot.
 
-## Not yet built
+## Behavioural model
 
-The Verilog-A model with its bench and `make model-check`, `make datasheet`
-and the model's planted fault are not built yet. Each stands as a row in
-`signoff/pending`. No bench covers supply rejection yet.
+`model/` holds the channel as three Verilog-A modules, one a block, built
+by OpenVAF (`make model`) into `build/model/` and loaded by ngspice through
+`[spice] osdi`. The CSA (`sarpik_csa`) is a transconductance gm into rout
+and cout, so that its load sets its gain as in the folded cascode, with Cf
+across it, a soft clamp at the floor and ceiling of csa_out, and Mf as
+I_sat (1 - exp(-V/Ut)) in the signal direction and the same law with its
+own Ut_rev the other way. The pole-zero network (`sarpik_pz`) is C0 beside
+eight copies of that law. The shaper (`sarpik_shaper`) takes the current
+through R0 into its virtual ground, passes -Rsh times it through the RC
+time constant and the lag of its finite loop gain, and clamps out softly
+at its floor. Every module is continuous-time.
+
+The command bench `model` (`tcl/model.tcl`) takes every parameter from
+block benches of the transistor channel at the corner it runs at: Ctest, Cf
+and Rf from the closed loop at 100 kHz, gm, rout and cout from the loaded
+open-loop sweep, the swing from 1 pC of each sign, I_sat, Ut and Ut_rev
+from a DC sweep of the current drawn from in, C0 and R0 from the pole-zero
+branch's admittance at 1 MHz, and Rsh and the two time constants from a
+step into the pole-zero network and shaper. The fits are in
+`tcl/modelfit.tcl`. The bench then runs model and transistors side by side
+at 50 fC and prints `peak_err_pct`, which the row `model_match` holds at
+3 % at every corner, and the model's own charge gain, which the row
+`model_gain_typical` holds at 0.85 to 1.15 mV/fC at typical. `doc/model.rst`
+gives the equations and what `make model-check` found.
+
+The datasheet, `doc/datasheet.rst`, is written by `make datasheet`
+(`tcl/datasheet.tcl`) from the sign-off run, its own benches in
+`datasheet/sarpik_datasheet.toml` and the model-check records.
 
 ## Using it
 
@@ -231,6 +256,8 @@ main commands are:
     make sim CORNER=slow       # whole channel, 1 to 150 fC pulses
     make enc                   # ENC from .noise
     make layout extract        # Magic Tcl core, then post-layout benches
+    make model-check           # Verilog-A model against transistors
+    make datasheet             # doc/datasheet.rst, after make check
     make check                 # tests, then signoff run on every configuration
 
 `make sim` takes typical, slow, slow_hot or fast and refuses any other name.
@@ -244,6 +271,12 @@ draws the core into `build/layout/csa.gds`, `make extract` runs
 extracted core) and prints its table, `make picture` remakes
 `doc/csa_layout.png`, `make op` prints the saturation margins at every
 corner, and `make crossings` runs the crossing corners outside CI.
+`make model` compiles the Verilog-A model. `make model-check`, outside CI,
+fits the model at typical and slow and runs its 200-point charge sweep and
+pile-up at rising rates against the transistors, and writes its records
+into `doc/model_check/`. `make datasheet` runs the datasheet's own benches
+and writes `doc/datasheet.rst` and its plots from them, the sign-off run
+and those records; CI runs it after the sign-off.
 
 ## Sign-off
 
@@ -255,32 +288,42 @@ SIGNOFF OPEN means that everything that failed is listed in
 changed. `signoff/sarpik.toml` (kind models) lists the leaf blocks with
 their built netlists, gives the csa core its layout key with
 `parasitics = "c"`, so that every bench simulates the extracted core, and
-holds the benches and the Rpz fault. `signoff/csa.toml` (kind analog) holds
+holds the benches, the Rpz fault and the two entries of the Cf fault. `signoff/csa.toml` (kind analog) holds
 DRC, LVS, csa_gain and the ENC on the extracted core and the layout fault;
 its decks include the other leaf netlists through `benches/leaves.inc`.
 Every bench is a plain ngspice
 deck except loops, which is a command bench: it inserts a Tian probe into a
 copy of the netlist at each break point listed in `benches/loops.txt` and
-runs the two probe analyses for each loop, and op. Both find each device by
-its model and terminal nets, because the extracted core renumbers its
-devices and writes one device a finger.
+runs the two probe analyses for each loop, op and model. loops and op find
+each device by its model and terminal nets, because the extracted core
+renumbers its devices and writes one device a finger.
+
+The planted faults are patches that signoff applies to a copy. The Rpz
+gates drawn on vdd must fail the row tail. Cf drawn as two units in the
+schematic and the layout script (`tests/faults/cf_two_units.patch`, LVS
+still matches) must fail gain_typical on the extracted core and
+model_gain_typical on the model fitted from it, which shows that a slip in
+the circuit moves the model. One M2 slice's drain strapped to vdd must fail
+LVS in `signoff/csa.toml`.
 
 ## Files
 
 | Path | Contents |
 |---|---|
 | `cells/` | leaf blocks as xschem schematics: csa, csa_ref, pz, shaper, baseline, bias |
+| `model/` | Verilog-A model, one module a block |
 | `layout/` | Magic Tcl script of the csa core, the EXTBlock step and the picture script |
 | `top/sarpik.sp` | channel top level with Ctest and the wire loads between blocks |
 | `benches/` | ngspice decks, their common fixture and the loop list |
-| `tcl/` | measurement code: ENC integrator, INL fit, pulse and settling measures, netlist reader, Tian loop probe, op margins |
+| `tcl/` | measurement code: ENC integrator, INL fit, pulse and settling measures, netlist reader, Tian loop probe, op margins, model fits and the datasheet generator |
 | `tests/` | tcltest cases, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `crossings/` | configuration of the crossing runs, outside CI |
-| `doc/` | design review, design failures, crossing runs, recorded attempts and the layout picture |
+| `datasheet/` | configuration of the datasheet's own benches |
+| `doc/` | datasheet and its plots, model guide and model-check records, design review, design failures, crossing runs, recorded attempts and the layout picture |
 
 ## Packages
 
-CI installs make, patch, tcl and tcllib from Debian. xschem, ngspice, Magic,
-KLayout with its Python, signoff and the IHP SG13G2 kit come with the
-machine image.
+CI installs make, patch, tcl, tcllib and gnuplot-nox from Debian. xschem,
+ngspice, OpenVAF, Magic, KLayout with its Python, signoff and the IHP
+SG13G2 kit come with the machine image.
