@@ -99,12 +99,14 @@ C {lab_pin.sym} 1380 1950 0 1 {name=l46 sig_type=std_logic lab=vy}
 C {lab_pin.sym} 1340 1920 0 0 {name=l47 sig_type=std_logic lab=cgp}
 C {lab_pin.sym} 1380 1920 0 1 {name=l48 sig_type=std_logic lab=vdd}
 T {copy of MPC, holds MRY at the Vsd of M2R} 1420 1960 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1780 1920 0 0 {name=RY w=1u l=72u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1780 1890 0 1 {name=l49 sig_type=std_logic lab=vy}
-C {lab_pin.sym} 1780 1950 0 1 {name=l50 sig_type=std_logic lab=vss}
-T {18.7 kOhm: Vy = 0.19 V, so src4 clears M5 at slow_hot and M4 at fast} 1840 1960 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1780 1920 0 0 {name=MYD w=4u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1800 1890 0 1 {name=l49 sig_type=std_logic lab=vy}
+C {lab_pin.sym} 1800 1950 0 1 {name=l50 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1760 1920 0 0 {name=l81 sig_type=std_logic lab=vy}
+C {lab_pin.sym} 1800 1920 0 1 {name=l82 sig_type=std_logic lab=vss}
+T {diode near its zero-TC density, so vy follows the process and hardly the temperature} 1840 1960 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 2200 1920 0 0 {name=RYF w=0.5u l=170u model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2200 1890 0 1 {name=l51 sig_type=std_logic lab=vy}
+C {lab_pin.sym} 2200 1890 0 1 {name=l51 sig_type=std_logic lab=vyt}
 C {lab_pin.sym} 2200 1950 0 1 {name=l52 sig_type=std_logic lab=vyf}
 T {about 0.5 MOhm, filters the noise of Vy} 2260 1960 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 100 2180 0 0 {name=CYF model=cap_cmim w=57.7u l=57.7u m=1 spiceprefix=X}
@@ -114,6 +116,28 @@ C {sg13g2_pr/cap_cmim.sym} 100 2290 0 0 {name=CYFB model=cap_cmim w=57.7u l=57.7
 C {lab_pin.sym} 100 2260 0 1 {name=l55 sig_type=std_logic lab=vyf}
 C {lab_pin.sym} 100 2320 0 1 {name=l56 sig_type=std_logic lab=vss}
 T {10 pF filter of Vy, two 5 pF plates} 160 2220 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 520 2440 0 0 {name=RY1 w=0.5u l=118u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 520 2410 0 1 {name=l83 sig_type=std_logic lab=vy}
+C {lab_pin.sym} 520 2470 0 1 {name=l84 sig_type=std_logic lab=vyt}
+T {Vy divider, 61 and 312 kOhm: vyt is 0.84 of vy less the supply term, and as a ratio it does not follow the resistor corner} 580 2480 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 940 2440 0 0 {name=RY2 w=0.5u l=600u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 940 2410 0 1 {name=l85 sig_type=std_logic lab=vyt}
+C {lab_pin.sym} 940 2470 0 1 {name=l86 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rppd.sym} 1360 2440 0 0 {name=RV w=0.5u l=769u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1360 2410 0 1 {name=l87 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1360 2470 0 1 {name=l88 sig_type=std_logic lab=nv}
+T {400 kOhm: MNV carries (vdd - Vgs) / RV, 2 to 2.7 uA} 1420 2480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1780 2440 0 0 {name=MNV w=4u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1800 2410 0 1 {name=l89 sig_type=std_logic lab=nv}
+C {lab_pin.sym} 1800 2470 0 1 {name=l90 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1760 2440 0 0 {name=l91 sig_type=std_logic lab=nv}
+C {lab_pin.sym} 1800 2440 0 1 {name=l92 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 2440 0 0 {name=MNV2 w=4u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2220 2410 0 1 {name=l93 sig_type=std_logic lab=vyt}
+C {lab_pin.sym} 2220 2470 0 1 {name=l94 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2180 2440 0 0 {name=l95 sig_type=std_logic lab=nv}
+C {lab_pin.sym} 2220 2440 0 1 {name=l96 sig_type=std_logic lab=vss}
+T {copy of MNV: pulls vyt down by 0.13 V a volt of vdd, against the booster offset, which rises with the supply} 2260 2480 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 2200 2960 0 0 {name=RLG w=0.5u l=1500u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2200 2930 0 1 {name=l57 sig_type=std_logic lab=cgp}
 C {lab_pin.sym} 2200 2990 0 1 {name=l58 sig_type=std_logic lab=lgp}

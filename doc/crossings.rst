@@ -375,19 +375,231 @@ changed under them while the pass ran (op at ``sf_1v08_hot``, loops at
      - 0.025
      - 0.096
 
-Every loop that was measured keeps its phase margin. At ``ss_bcs`` the loops
-bench stops at the PMOS-side FVF loop: ngspice reports a singular matrix at
-lgp in that probe run, so the fvf_p, shaper, baseline, replica and the two
-reference loops are not measured there (csa 78.9, boost_p 87.1, boost_n 91.6
-and fvf_n 90.0 degrees were). That case is not mended and stands in
-``signoff/pending``.
+Every loop that was measured keeps its phase margin. At ``ss_bcs`` that
+pass stopped at the PMOS-side FVF loop, where ngspice reported a singular
+matrix at lgp, so the fvf_p, shaper, baseline, replica and the two reference
+loops were not measured there (csa 78.9, boost_p 87.1, boost_n 91.6 and
+fvf_n 90.0 degrees were). The channel was in its working state in that
+probe run. The warning came from ngspice's first plain Newton step, which
+it gives up for gmin stepping in every deck of this channel, and the bench
+took it for a failed run. The loops bench now skips that step and checks
+the channel's rest state in every probe run, and with the same circuit it
+measures all ten loops at ``ss_bcs``. The four loops measured before give
+the same figures, and fvf_p has 117.1 degrees (see Design failures, section
+Benches).
+
+Figures with the divided Vy
+---------------------------
+
+Vy is now a divided diode voltage with a supply term (see the next section).
+The figures below come from the same commands as ``make crossings``, each run
+once, with the loops bench described above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - M1 to M5 margin (mV)
+     - CSA gain (dB)
+     - Undershoot, 100 fC (%)
+     - Tail (%)
+     - Undershoot, 2 fC (%)
+   * - ``ss_1v32_cold``
+     - 111.2
+     - 81.27
+     - 0.038
+     - 0.015
+     - 0.044
+   * - ``ff_1v08_hot``
+     - 31.8
+     - 77.33
+     - 0.197
+     - 0.019
+     - 0.203
+   * - ``ff_1v08_cold``
+     - 69.1
+     - 77.52
+     - 0.083
+     - 0.024
+     - 0.082
+   * - ``sf_1v08_hot``
+     - 47.4
+     - 78.49
+     - 0.155
+     - 0.016
+     - 0.155
+   * - ``sf_1v08_cold``
+     - 80.0
+     - 78.07
+     - 0.067
+     - 0.022
+     - 0.065
+   * - ``fs_1v08_hot``
+     - 43.8
+     - 77.52
+     - 0.145
+     - 0.010
+     - 0.151
+   * - ``fs_1v08_cold``
+     - 75.6
+     - 77.33
+     - 0.056
+     - 0.015
+     - 0.060
+   * - ``ss_bcs``
+     - 15.8 (missed)
+     - 78.24
+     - 0.261
+     - 0.010
+     - 0.271
+   * - ``ff_wcs``
+     - 22.3
+     - 78.92
+     - 0.074
+     - 0.016
+     - 0.078
+   * - ``ff_wcs_1v08``
+     - 30.0
+     - 76.85
+     - 0.101
+     - 0.025
+     - 0.096
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - CSA
+     - NMOS booster
+     - PMOS booster
+     - NMOS FVF
+     - PMOS FVF
+     - Shaper
+     - Baseline
+     - Replica
+     - M5R reference
+     - Baseline mirror
+   * - ``ss_1v32_cold``
+     - 70.5
+     - 91.6
+     - 90.2
+     - 86.5
+     - 95.6
+     - 85.6
+     - 94.5
+     - 72.1
+     - 110.4
+     - 81.8
+   * - ``ff_1v08_hot``
+     - 77.8
+     - 91.9
+     - 89.6
+     - 90.4
+     - 105.5
+     - 88.8
+     - 95.7
+     - 71.7
+     - 107.4
+     - 77.8
+   * - ``ff_1v08_cold``
+     - 76.8
+     - 91.8
+     - 89.4
+     - 88.2
+     - 100.7
+     - 84.7
+     - 94.5
+     - 71.9
+     - 108.8
+     - 78.5
+   * - ``sf_1v08_hot``
+     - 75.5
+     - 92.2
+     - 88.4
+     - 89.8
+     - 111.2
+     - 90.2
+     - 95.5
+     - 72.4
+     - 108.3
+     - 78.5
+   * - ``sf_1v08_cold``
+     - 74.6
+     - 92.2
+     - 88.9
+     - 89.7
+     - 104.4
+     - 85.8
+     - 94.6
+     - 71.9
+     - 109.3
+     - 80.6
+   * - ``fs_1v08_hot``
+     - 76.0
+     - 91.6
+     - 92.1
+     - 89.3
+     - 117.3
+     - 90.3
+     - 95.5
+     - 73.1
+     - 108.5
+     - 78.2
+   * - ``fs_1v08_cold``
+     - 75.0
+     - 91.4
+     - 92.0
+     - 88.1
+     - 106.0
+     - 86.0
+     - 94.6
+     - 73.2
+     - 110.3
+     - 80.3
+   * - ``ss_bcs``
+     - 78.4
+     - 91.8
+     - 87.7
+     - 90.0
+     - 157.0
+     - 90.8
+     - 95.4
+     - 71.0
+     - 107.1
+     - 78.6
+   * - ``ff_wcs``
+     - 72.2
+     - 92.0
+     - 93.5
+     - 100.9
+     - 101.7
+     - 88.0
+     - 95.7
+     - 73.0
+     - 109.4
+     - 77.8
+   * - ``ff_wcs_1v08``
+     - 73.8
+     - 92.0
+     - 91.1
+     - 89.6
+     - 105.2
+     - 89.4
+     - 95.7
+     - 74.0
+     - 109.7
+     - 78.3
+
+Every loop keeps its phase margin and the CSA gain stays at 76.8 dB or more.
+The undershoot and tail rows hold everywhere. Only ``ss_bcs`` still misses
+the row ``csa_op_margin``, by M2 (see below).
 
 Rows missed at the crossings
 ----------------------------
 
-The row ``csa_op_margin`` (M1 to M5 at least 20 mV over saturation) is
-missed at four crossings. Every miss is M4 or M5, whose shared room is set
-by src4 against the rest level of csa_out:
+Before Vy was reworked, the row ``csa_op_margin`` (M1 to M5 at least 20 mV
+over saturation) was missed at four crossings, by M4 or M5, whose shared
+room is set by src4 against the rest level of csa_out:
 
 .. list-table::
    :header-rows: 1
@@ -396,39 +608,60 @@ by src4 against the rest level of csa_out:
      - Device, margin (mV)
      - src4 (V)
      - Vy (V)
-     - Room for src4 (V)
+     - Vy for 20 mV on M4 and M5 (V)
    * - ``ff_1v08_hot``
-     - M5, 12.4
-     - 0.162
+     - M5, 14.7
+     - 0.163
      - 0.171
-     - 0.169 to 0.202
+     - 0.177 to 0.212
    * - ``fs_1v08_hot``
-     - M5, 13.5
-     - 0.162
+     - M5, 16.7
+     - 0.165
      - 0.190
-     - 0.169 to 0.234
+     - 0.194 to 0.263
    * - ``ss_bcs``
-     - M5, -6.4 (M2 19.2)
-     - 0.141
-     - 0.170
-     - 0.167 to 0.323
+     - M5, -4.3 (M2 16.6)
+     - 0.143
+     - 0.171
+     - 0.197 or more
    * - ``ff_wcs``
-     - M4, -7.8
-     - 0.221
-     - 0.209
-     - 0.169 to 0.193
+     - M4, -10.6
+     - 0.224
+     - 0.210
+     - 0.147 to 0.177
 
-The room is the range of src4 over which M5 (below) and M4 (above) both
-keep 20 mV. At 85 C it is only 0.169 to about 0.195 V with ff transistors,
-because csa_out rests at Vgs(M1), near 0.35 V, and both devices sit near
-their weak-inversion saturation voltage. src4 follows Vy, which is 10 uA
-through rppd and so moves 10 % with the resistor corner, and the boosters'
-offset from Vy moves from about -30 mV at 1.08 V to +15 mV at 1.32 V,
-because the PMOS-side FVF node follows vdd (see ``README.md``, Operating
-point). Together they spread src4 over 0.141 to 0.221 V at 85 C. A Vy that
-follows neither the resistor corner nor the supply, or more room from a
-higher Vgs(M1) or a wider M5, would be needed, and neither is made. These
-four crossings are listed here and not held by a row.
+The last column comes from op runs with vyf held by a source, swept in
+10 mV steps on a copy of the op deck. With ff transistors at 85 C, csa_out
+rests at Vgs(M1), near 0.35 V, and M4 and M5 sit near their weak-inversion
+saturation voltage, so src4 has only about 0.17 to 0.20 V. The boosters'
+offset of src4 from Vy rises with the supply, because the PMOS-side FVF node
+follows vdd, by 28 mV from 1.08 to 1.32 V with ff transistors at 85 C and
+from -31 mV (ss, 1.08 V, 85 C) to +19 mV (ff, 1.32 V, 85 C) over the
+corners. Vy must therefore be 0.177 to 0.212 V at 1.08 V and 0.147 to
+0.177 V at 1.32 V with ff transistors at 85 C. With ss transistors at
+1.08 V and 85 C it must be 0.197 V or more. A Vy of 10 uA through rppd
+moves 10 % with the resistor corner and does not fall with the supply, so
+it met the locked corners only because their resistors follow their
+transistors.
+
+Vy now comes from a 4/4 um NMOS diode (MYD) on the 10 uA of MRY, divided by
+RY1 and RY2 to 0.84 of its Vgs, less a copy of (vdd - Vgs) / RV that MNV2
+draws from the tap. The resistors appear only as ratios, so Vy does not
+follow their corner. It falls by 0.12 V for each volt of vdd and follows
+the transistors (0.199 V at ``ff_1v08_hot``, 0.170 V at fast, 0.229 V at
+typical, 0.274 V at slow_hot). M4 and M5 now keep 22.3 mV or more at every
+crossing, the least being M4 at ``ff_wcs``.
+
+``ss_bcs`` is still missed, by M2 at 15.8 mV. M2's source-drain voltage is
+Vx's drop, 10 uA through RX in rppd, 0.186 V with low-resistance passives,
+where M2 needs 0.19 V with ss transistors at 85 C. A longer RX (80.3 um,
+Vx = vdd - 0.21 V, in csa_ref and in the baseline block's copy) gives M2
+24.0 mV there, but the fold node then sits 10 mV lower at slow, where M3
+needs that room for the 0.3 V step of 150 fC, and the INL up to 150 fC at
+slow rises from 0.48 % (0.50 % with the divided Vy alone) to 0.74 %, so it
+was not kept. A Vx drop that follows the PMOS process instead of the
+resistor corner, in csa_ref and in the baseline block alike, would hold M2
+without that cost and is not made.
 
 Pole-zero ratio and the 2 fC undershoot
 ---------------------------------------

@@ -281,7 +281,7 @@ Vy from a resistor does not follow the transistors
    with ss transistors, low-resistance passives, 1.08 V and 85 C, and M4
    8 mV under with ff transistors, high-resistance passives, 1.32 V and
    85 C. src4 follows Vy, which is 10 uA through rppd, while the room that
-   M4 and M5 need follows Vgs(M1). Not fixed.
+   M4 and M5 need follows Vgs(M1). See Vy from a divided diode, below.
 
 M5R's level shift in triode
    The op bench read MNC 38, 66 and 112 mV under its saturation voltage at
@@ -310,6 +310,29 @@ ib_csa_p too low for the bias tree's sink
    lgp come from a branch of their own, the diode MPD (a copy of M2R) over
    RPC, with MNB and MNBC (copies of M5R and MNC, MNBC narrower) sinking
    10 uA. lgp sits within 6 mV of where it was at every corner.
+
+Vy from a divided diode
+   The crossing runs read M5 14.7 and 16.7 mV over saturation with ff and fs
+   transistors at 1.08 V and 85 C, -4.3 mV at ``ss_bcs`` and M4 -10.6 mV at
+   ``ff_wcs``. Op runs with vyf held by a source showed that with ff
+   transistors at 85 C, Vy must be 0.177 to 0.212 V at 1.08 V and 0.147 to
+   0.177 V at 1.32 V, because the PMOS-side booster's offset rises by 28 mV
+   with the supply, and with ss transistors at 1.08 V and 85 C 0.197 V or
+   more. RY was replaced by a 4/4 um NMOS diode on MRY's 10 uA, divided to
+   0.84 of its Vgs by RY1 and RY2, from whose tap MNV2 draws a copy of
+   (vdd - Vgs) / RV. Vy no longer follows the resistor corner, falls by
+   0.12 V a volt of vdd, and M4 and M5 keep 22.3 mV or more at every
+   crossing. The higher Vy with ss transistors (0.274 V at slow_hot) takes
+   the PMOS-side FVF loop gain there from 11.5 to 7.0 dB and the CSA gain
+   from 78.9 to 78.6 dB.
+
+M2 short of saturation with low-resistance passives
+   With ss transistors, low-resistance passives, 1.08 V and 85 C the op
+   bench reads M2 at 15.8 mV, because Vx's drop is 10 uA through RX and
+   falls to 0.186 V with the resistor corner. An RX of 80.3 um in csa_ref
+   and the baseline block gives M2 24.0 mV but raises the INL up to 150 fC
+   at slow from 0.50 to 0.74 %, because the fold node sits 10 mV lower. Not
+   fixed.
 
 Bias tree
 ---------
@@ -376,6 +399,18 @@ Extracted fingers not found
    MFBP at all, because the extractor names drain and source from either
    strip of each finger. The finder now accepts both orders, and finds
    every finger.
+
+Loop probe run stopped on a singular matrix
+   At ``ss_bcs`` the loops bench stopped at the PMOS-side FVF loop, where
+   ngspice reported a singular matrix at lgp. The probe run rested at the
+   same operating point as the op bench, to four digits on every node
+   compared, and its data gave 117.1 degrees. ngspice gives up its plain
+   Newton start for gmin stepping in the op deck and the other probe decks
+   at that corner, and with the probe in the netlist that start hit the
+   singular matrix before gmin stepping converged, which the bench took for
+   a failed run. The probe decks skip the plain start (``noopiter``) and
+   stop when csa_out or in sits more than 20 mV from bl, as the op bench
+   does.
 
 Drawn core
 ----------
@@ -471,5 +506,5 @@ Shaper fitted over its whole tail read 1.5 % high at the peak
 Soft swing with limexp
    ln(1 + limexp(u)) turns linear beyond limexp's knee, so the difference
    of two such terms fell to zero and the CSA model rested at its floor.
-   The soft limits use max(u, 0) + ln(1 + exp(-|u|)). OpenVAF also rejects
+   The soft limits use max(u, 0) + ln(1 + exp(-abs(u))). OpenVAF also rejects
    floor as a parameter name and limexp inside a condition.

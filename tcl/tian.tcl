@@ -137,13 +137,19 @@ proc tian::margin {frequencies gains} {
 }
 
 # Run both probe analyses on a deck whose netlist was broken by break_net
-# inside the instance at path, and return the margin dict
-proc tian::measure {work name body path net {tag tian} {sweep "dec 20 1 10g"}} {
+# inside the instance at path, and return the margin dict. Control lines in
+# checks run on the operating point first and can stop the run with quit.
+proc tian::measure {work name body path net {tag tian} {sweep "dec 20 1 10g"} {checks {}}} {
     set loadNode "$path.${net}_${tag}_load"
     set probe "v.$path.v$tag"
     set injector "i.$path.i$tag"
+    set first {}
+    if {[llength $checks]} {
+        set first [list "op" {*}$checks]
+    }
     set deck [join [list "* loop $name" $body \
         ".control" \
+        {*}$first \
         "set wr_singlescale" \
         "set wr_vecnames" \
         "ac $sweep" \

@@ -137,4 +137,35 @@ test tian-ngspice {ngspice probe runs on the loaded test loop give its closed-fo
     file delete -force $work
 } -result {1 1 1 56.5}
 
+# The checks run on the operating point before the probe runs, and a check
+# that quits stops the run before any probe data is written
+test tian-check-passes {checks that hold leave the measured margin as it is} -setup {
+    set work [file join $here .. build tests tian_check]
+    file delete -force $work
+    file mkdir $work
+} -body {
+    set body [join [list [tian::break_net $cells loop y {{Xforward 1}} tian] "Xdut top loop"] "\n"]
+    set checks [list "if abs(v(xdut.y)) > 0.001" "  echo \"loop at rest off zero\"" "  quit 1" "end"]
+    set result [tian::measure $work test $body xdut y tian "dec 20 1e3 1e10" $checks]
+    lassign [loaded_loop] dc fc pm
+    list [expr {abs([dict get $result margin] - $pm) < 0.2}] [format %.1f [dict get $result dc_db]]
+} -cleanup {
+    file delete -force $work
+} -result {1 56.5}
+
+test tian-check-stops {a check that quits fails the run and writes no probe data} -setup {
+    set work [file join $here .. build tests tian_check]
+    file delete -force $work
+    file mkdir $work
+} -body {
+    set body [join [list [tian::break_net $cells loop y {{Xforward 1}} tian] "Xdut top loop"] "\n"]
+    set checks [list "if abs(v(xdut.y)) < 1" "  echo \"loop at rest off zero\"" "  quit 1" "end"]
+    set code [catch {tian::measure $work test $body xdut y tian "dec 20 1e3 1e10" $checks} message]
+    list $code [string match "*exited with an error*" $message] \
+        [expr {[string first "loop at rest off zero" [ngspice::read_file [file join $work loop_test.log]]] >= 0}] \
+        [file exists [file join $work loop_test_voltage.dat]]
+} -cleanup {
+    file delete -force $work
+} -result {1 1 1 0}
+
 cleanupTests
