@@ -13,7 +13,8 @@ a DC baseline by about 1 mV/fC.
 The CSA's cascodes are regulated. Each booster is a common-source stage whose
 source sits on the low-impedance node of a flipped voltage follower, and the
 follower's matched input device sits on a reference (Vx near vdd - 0.2 V,
-Vy near 0.19 V). The cascode sources therefore settle at the references
+and Vy, 0.17 to 0.27 V over the corners, taken from an NMOS diode less a
+supply term so that it follows the transistors and not the resistors). The cascode sources therefore settle at the references
 without any follower in the signal path, and csa_out can rise the 0.2 V of a
 100 fC pulse above its rest level (0.52 V at the slow corner) with the low
 supply. The baseline block makes the shaper's reference bl
@@ -98,33 +99,34 @@ figures. CI makes both runs on every landing.
 
 | Row (bench) | Limit | typical | slow | slow_hot | fast |
 |---|---|---|---|---|---|
-| CSA open-loop gain (csa_gain) | at least 75 dB | 80.18 | 78.85 | 78.92 | 80.02 |
-| CSA gain, 30 mismatch samples, least (csa_gain) | at least 75 dB | 77.21 | | | 77.42 |
+| CSA open-loop gain (csa_gain) | at least 75 dB | 79.99 | 78.38 | 78.63 | 80.03 |
+| CSA gain, 30 mismatch samples, least (csa_gain) | at least 75 dB | 77.61 | | | 77.93 |
 | ENC at 5 pF (enc) | at most 600 e- | 471 | 427 | 534 | 495 |
-| Conversion gain (channel) | 0.85 to 1.15 mV/fC at typical, 0.7 to 1.3 elsewhere | 0.978 | 0.908 | 0.876 | 1.061 |
-| INL, 1 to 100 fC (channel) | at most 1 % | 0.033 | 0.033 | 0.045 | 0.064 |
-| Peaking time (channel) | 63 to 117 ns | 82.1 to 82.7 | 92.7 to 93.5 | 102.7 to 103.6 | 71.5 to 72.0 |
-| Undershoot after 100 fC (undershoot) | at most 2 % | 0.086 | 0.041 | 0.116 | 0.142 |
-| Tail from 1.2 us after 100 fC (undershoot) | at most 1.5 % | 0.011 | 0.009 | 0.008 | 0.011 |
-| Undershoot after 2 fC (undershoot) | at most 2 % | 0.082 | 0.039 | 0.114 | 0.146 |
+| Conversion gain (channel) | 0.85 to 1.15 mV/fC at typical, 0.7 to 1.3 elsewhere | 0.978 | 0.907 | 0.876 | 1.061 |
+| INL, 1 to 100 fC (channel) | at most 1 % | 0.033 | 0.034 | 0.044 | 0.064 |
+| Peaking time (channel) | 63 to 117 ns | 82.1 to 82.7 | 92.8 to 93.5 | 102.7 to 103.6 | 71.5 to 72.0 |
+| Undershoot after 100 fC (undershoot) | at most 2 % | 0.086 | 0.043 | 0.117 | 0.142 |
+| Tail from 1.2 us after 100 fC (undershoot) | at most 1.5 % | 0.012 | 0.011 | 0.008 | 0.011 |
+| Undershoot after 2 fC (undershoot) | at most 2 % | 0.082 | 0.033 | 0.114 | 0.145 |
 | Power at 1.2 V, idle (power) | at most 3 mW | 2.58 | | | |
-| Least margin of M1 to M5 over vdsat (op) | at least 20 mV | 56.1 | 78.9 | 28.9 | 24.7 |
-| CSA loop phase margin (loops) | at least 60 deg | 73.2 | 71.7 | 73.4 | 75.8 |
-| NMOS booster phase margin (loops) | at least 45 deg | 89.7 | 89.4 | 89.8 | 90.3 |
-| PMOS booster phase margin (loops) | at least 45 deg | 88.7 | 89.2 | 88.7 | 92.3 |
+| Least margin of M1 to M5 over vdsat (op) | at least 20 mV | 71.9 | 88.9 | 53.2 | 26.5 |
+| CSA loop phase margin (loops) | at least 60 deg | 73.3 | 72.0 | 73.3 | 75.8 |
+| NMOS booster phase margin (loops) | at least 45 deg | 89.7 | 89.5 | 90.1 | 90.3 |
+| PMOS booster phase margin (loops) | at least 45 deg | 88.9 | 89.6 | 89.1 | 92.3 |
 | NMOS-side FVF phase margin (loops) | at least 45 deg | 87.9 | 92.4 | 91.4 | 104.6 |
-| PMOS-side FVF phase margin (loops) | at least 45 deg | 110.1 | 112.7 | 126.0 | 112.6 |
+| PMOS-side FVF phase margin (loops) | at least 45 deg | 111.0 | 119.2 | 142.8 | 112.7 |
 | Shaper loop phase margin (loops) | at least 60 deg | 87.8 | 86.8 | 91.4 | 87.5 |
 | Baseline follower phase margin (loops) | at least 60 deg | 95.0 | 94.6 | 95.5 | 95.7 |
 | Baseline replica loop phase margin (loops) | at least 45 deg | 72.2 | 72.5 | 73.3 | 70.6 |
 | M5R reference loop phase margin (loops) | at least 45 deg | 107.8 | 109.7 | 108.9 | 106.3 |
 | Baseline mirror reference loop phase margin (loops) | at least 45 deg | 78.6 | 82.4 | 79.5 | 77.3 |
-| Start-up, csa_out and out within 1 mV (startup) | at most 500 us | 193 | 242 | 227 | 136 |
-| Model against transistors at 50 fC (model) | at most 3 % | not built | | | |
+| Start-up, csa_out and out within 1 mV (startup) | at most 500 us | 193 | 235 | 227 | 136 |
+| Model against transistors at 50 fC (model) | at most 3 % | 1.23 | 0.79 | 0.91 | 1.56 |
+| Model charge gain at 50 fC (model) | 0.85 to 1.15 mV/fC | 0.990 | | | |
 
 The peaking time is printed for each pulse from 1 to 100 fC, so each cell
 gives the range. The mismatch runs (30 fixed-seed samples at typical) give
-at most 0.21 % undershoot and 0.14 % tail after 100 fC, and 0.69 %
+at most 0.22 % undershoot and 0.16 % tail after 100 fC, and 0.73 %
 undershoot after 2 fC. The stretch rows give an ENC of 471 e- at typical
 against 400 (missed) and an INL of 0.10 % up to 150 fC at typical against
 0.5 % (met). A Rpz of seven Mf copies moves the undershoot after 2 fC by
@@ -136,9 +138,10 @@ simulated at that corner, measured by its admittance into the virtual ground
 at 1 kHz, so the gain, INL and ENC follow the capacitor corner. The ENC is
 taken on out - bl, because the next stage uses bl as the reference of out.
 The runs at the crossings of the specification's ranges (`make crossings`,
-on the schematic) are recorded in `doc/crossings.rst`. At four of them the
-least margin of M1 to M5 misses 20 mV, and at one the loops bench stops on
-a singular matrix; `signoff/pending` lists both.
+on the schematic) are recorded in `doc/crossings.rst`. At one of them (ss
+transistors with low-resistance passives at 1.08 V and 85 C) the least
+margin of M1 to M5 is 15.8 mV (M2) against 20 mV; `signoff/pending` lists
+it, and `doc/attempts/crossing_op_margin.rst` records the attempts.
 Figures that are not yet met or not yet built stand in `signoff/pending`.
 
 ## Operating point
@@ -156,47 +159,48 @@ least margin of M1 to M5 at 20 mV or more at every corner.
 
 The figures below come from the op bench with the extracted core in the
 schematic channel, at the four corners of the locked limits; the least
-margin of M1 to M5 is 56.1, 78.9, 28.9 and 24.7 mV at typical, slow,
+margin of M1 to M5 is 71.9, 88.9, 53.2 and 26.5 mV at typical, slow,
 slow_hot and fast (`signoff run signoff/sarpik.toml`).
 
 | Device | Role | typical | slow | slow_hot | fast |
 |---|---|---|---|---|---|
-| M1 | input | 843 | 755 | 709 | 864 |
-| M2 | folding source, least of 11 slices | 72 | 89 | 54 | 132 |
-| M3 | PMOS cascode | 399 | 206 | 227 | 519 |
-| M4 | NMOS cascode | 152 | 282 | 169 | 23 |
-| M5 | output sink | 56 | 79 | 29 | 44 |
-| MBN | PMOS-side booster | 61 | 73 | 65 | 47 |
-| MBP | NMOS-side booster | 184 | 166 | 178 | 187 |
-| MLBP, MLBPC | booster load and its cascode | 59, 110 | 81, 228 | 52, 63 | 29, 22 |
+| M1 | input | 843 | 756 | 710 | 864 |
+| M2 | folding source, least of 11 slices | 72 | 89 | 53 | 131 |
+| M3 | PMOS cascode | 398 | 205 | 226 | 518 |
+| M4 | NMOS cascode | 113 | 199 | 108 | 26 |
+| M5 | output sink | 95 | 160 | 89 | 42 |
+| MBN | PMOS-side booster | 58 | 69 | 61 | 47 |
+| MBP | NMOS-side booster | 171 | 141 | 157 | 187 |
+| MLBP, MLBPC | booster load and its cascode | 61, 156 | 84, 321 | 56, 134 | 29, 20 |
 | M2R, M5R | mirror references | 62, 80 | 97, 99 | 57, 79 | 30, 53 |
 | MPC, MNC | level shifts of M2R and M5R (csa_ref) | 114, 176 | 197, 288 | 94, 167 | 25, 72 |
 | MNB, MNBC | sink of the cascode gate cgp (csa_ref) | 60, 225 | 69, 58 | 47, 41 | 43, 414 |
 | MN0 | NMOS mirror reference (baseline) | 54 | 85 | 52 | 22 |
 | MN1, MN1C | Vx copy sink and its cascode (baseline) | 58, 250 | 81, 68 | 51, 58 | 35, 449 |
 | MN3, MN3C | 10 uA share and its cascode (baseline) | 55, 147 | 87, 276 | 54, 137 | 23, 27 |
-| MPREF, MPCR | source reference and its cascode (baseline) | 61, 111 | 99, 191 | 59, 87 | 26, 26 |
+| MPREF, MPCR | source reference and its cascode (baseline) | 60, 111 | 99, 191 | 59, 87 | 26, 26 |
 | MN2, MN2C | ib_csa_p sink and its cascode (bias) | 136, 296 | 219, 75 | 114, 121 | 57, 527 |
 
 `make op` prints the rest. The devices below stay short of 20 mV at some
 corner and were left so, because holding them would cost more than their
-saturation is worth. Margins are in mV.
+saturation is worth. Margins are in mV, from the same run. The measured
+effects in the last column were taken before Vy was made from a diode, and
+were not taken again.
 
 | Device | typical | slow | slow_hot | fast | Measured effect |
 |---|---|---|---|---|---|
 | MFN (FVF input, NMOS side) | 75 | 396 | 269 | -210 | FVF loop gain 26.3 dB at fast against 40.6 dB at typical, fold 109 mV below Vx at fast |
-| MFBN (FVF shunt, NMOS side) | 101 | -74 | -62 | 208 | FVF loop gain 30.6 and 32.4 dB at slow and slow_hot, fold within 9 mV of Vx there |
-| MFP (FVF input, PMOS side) | 251 | 478 | 453 | -2 | src4 21 mV above Vy at fast |
-| MLFP (FVF feed, PMOS side) | 228 | 105 | 1 | 376 | with MFBP below, src4 33 mV under Vy at slow_hot |
-| MFBP (FVF shunt, PMOS side) | 59 | -32 | -109 | 164 | FVF loop gain 11.5 dB at slow_hot against 17.6 dB at typical |
-| M7, M8 (shaper output sink) | -50, -49 | -40, -40 | -65, -63 | -58, -56 | shaper loop gain 42.6 dB at fast, pzo within 0.5 mV of bl |
+| MFBN (FVF shunt, NMOS side) | 101 | -74 | -62 | 207 | FVF loop gain 30.6 and 32.4 dB at slow and slow_hot, fold within 9 mV of Vx there |
+| MFP (FVF input, PMOS side) | 290 | 579 | 532 | -3 | src4 21 mV above Vy at fast |
+| MLFP (FVF feed, PMOS side) | 224 | 78 | -24 | 376 | with MFBP below, src4 33 mV under Vy at slow_hot |
+| MFBP (FVF shunt, PMOS side) | 22 | -122 | -178 | 165 | FVF loop gain 11.5 dB at slow_hot against 17.6 dB at typical |
+| M7, M8 (shaper output sink) | -50, -49 | -40, -40 | -64, -63 | -58, -56 | shaper loop gain 42.6 dB at fast, pzo within 0.5 mV of bl |
 | M7C (shaper sink diode cascode) | 76 | 210 | 58 | -48 | its Vds and M7's add up to Vgs(M7), 0.17 V at fast |
 
 The FVF devices cannot all be saturated over the supply range, because the
 FVF node follows vdd through its reference while the shunt device's gate is
 set from ground (see `doc/failures.rst`). The boosters absorb the offsets
-that they leave: src4 sits 33 mV under Vy at slow_hot and 21 mV over it at
-fast, and M5 keeps 29 mV at slow_hot and M4 23 mV at fast. Holding the
+that they leave, and M5 keeps 89 mV at slow_hot and M4 26.5 mV at fast. Holding the
 shaper's sink out of triode at rest (MNC of 3 um, so Vcn rises) raises the
 shaper loop gain at fast from 42.6 to 49.0 dB, but doubles the INL at fast
 (0.06 to 0.13 % up to 100 fC, 0.18 to 0.49 % up to 150 fC) and still leaves
