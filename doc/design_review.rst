@@ -292,3 +292,16 @@ it, and CI runs each of those benches at every corner.
      - None: the recovery is set by Mf's current, which also sets the
        decay. The datasheet gives the recovery time.
      - ``make datasheet``, bench ``ds_overload``
+   * - 28
+     - The transistors' csa_out compresses well below the level that an
+       overload reaches (1.165 V at typical), so a model clamped there kept
+       full pulses where the transistors lose 20 % near 0.98 V. Clamped at
+       the held-in sweep's 1 % gain point instead (0.940 V at typical,
+       0.846 V at slow), the model compresses too early: at slow its INL at
+       150 fC is -14.8 % against -1.87 %, and under pile-up at 60 kHz its
+       mean peak is 42 % of the transistors'.
+     - moderate
+     - None yet: the model is held to the transistors on the 50 fC peak,
+       where it agrees within 1.6 % at every corner. The misses beyond
+       100 fC and beyond Mf's current limit are recorded in the model guide.
+     - ``make model-check``

@@ -86,58 +86,69 @@ schematics.
    * - gm (mS)
      - csa
      - open-loop sweep with in held, up to 50 MHz, loaded as in the model
-     - 15.55
-     - 16.58
+     - 15.6012
+     - 16.5331
    * - rout (MOhm)
      - csa
      - same fit
-     - 1.076
-     - 0.639
+     - 0.9925
+     - 0.7075
    * - cout (pF)
      - csa
      - same fit
-     - 2.522
-     - 2.462
+     - 2.5535
+     - 2.4740
    * - cf (pF)
      - csa
      - closed-loop transfer from cal at 100 kHz, finite gain taken out
      - 0.5051
      - 0.5550
-   * - out_floor, out_ceiling (V)
+   * - out_floor (V)
      - csa
-     - extremes of csa_out under 1 pC of each sign through 2 pF
-     - 0.0192, 1.1648
-     - 0.0251, 1.0556
+     - least csa_out under 1 pC of holes through 2 pF
+     - 0.0192
+     - 0.0251
+   * - out_ceiling (V)
+     - csa
+     - DC sweep upwards with in held by a source and stepped down from rest,
+       the output where the local gain falls to 1 % of the open-loop gain
+     - 0.9399
+     - 0.8455
+   * - csa_overload_v (V), not a parameter
+     - csa
+     - highest csa_out under 1 pC of electrons through 2 pF
+     - 1.1651
+     - 1.0558
    * - isat (nA)
      - csa, pz
      - DC sweep of the current drawn from in, in held at rest by the loop
-     - 2.7158
-     - 2.2175
+     - 2.7236
+     - 2.2122
    * - ut, ut_rev (mV)
      - csa, pz
      - same sweep, least squares by golden section
-     - 35.68, 27.60
-     - 29.06, 21.79
+     - 35.364, 27.674
+     - 29.743, 21.532
    * - c0 (pF)
      - pz
      - admittance of the pole-zero branch at 1 MHz, driven from a 50 Ohm source
-     - 4.132
-     - 4.544
+     - 4.1317
+     - 4.5448
    * - r0, rsh (kOhm)
      - shaper
      - step of 50 mV into the pole-zero network, fitted by simplex
-     - 14.92, 21.35
-     - 16.39, 23.34
+     - 14.921, 21.345
+     - 16.391, 23.343
    * - tau_rc, tau_lag (ns)
      - shaper
      - same fit
-     - 60.83, 13.52
-     - 73.38, 12.17
+     - 60.83, 13.53
+     - 73.41, 12.17
    * - out_floor (V)
      - shaper
      - least out under a 0.6 V step into the pole-zero network
-     - 0.1496
-     - 0.2464
+     - 0.1493
+     - 0.2460
    * - copies
      - pz
      - fixed, the eight Mf copies of Rpz
@@ -156,14 +167,13 @@ The command bench ``model`` fits every parameter at the corner it runs at::
 
     signoff sim signoff/sarpik.toml model --corner C --out FOLDER
 
-It takes about three minutes a corner and prints each figure as
-``name = value`` in ``FOLDER/spec/model/C/command.log``. The fits are in
+It prints each figure as ``name = value`` in ``FOLDER/spec/model/C/command.log``. The fits are in
 ``tcl/modelfit.tcl``. Mf's law comes first, because the amplifier and
 shaper fits load their blocks with it. The bench then runs model and
 transistors side by side at 50 fC and prints ``peak_err_pct``, which the
-row ``model_match`` holds at 3 % at every corner. At typical and slow it
-gave 1.222 % and 0.792 % in the runs above, where the model's peak is the
-higher.
+row ``model_match`` holds at 3 % at every corner. In the runs above it
+gave 1.228 % at typical and 0.788 % at slow, and the model's peak is the
+higher at both.
 
 Using the model in a deck
 -------------------------
@@ -185,7 +195,7 @@ Model check
 -----------
 
 ``make model-check`` compares the model with the transistors at typical and
-slow. It runs outside CI and took 15.9 minutes on this machine for both
+slow. It runs outside CI and took 20.5 minutes on this machine for both
 corners. ``tclsh tcl/model_check.tcl typical`` runs one corner. At each
 corner it runs:
 
@@ -203,8 +213,9 @@ corner it runs:
 
 It fails, with its message, when a bench fails, a file or figure is
 missing, a pulse is not found, Ctest of the model deck is not the model
-bench's, the step for 150 fC exceeds 0.75 V, or the transistor rates do not
-lie either side of Mf's limit. Its figures are written to
+bench's, the step for 150 fC exceeds 0.75 V, the transistors' INL differs
+from the channel bench's, the highest model rate is short of three times
+Mf's limit, or the transistor rates do not lie either side of that limit. Its figures are written to
 ``build/model_check/C/summary.log``.
 
 Charge sweep and INL
@@ -214,8 +225,8 @@ Each charge is injected through Ctest by a falling step of calsrc with a
 5 ns edge, one transient of 2.5 us a charge. ngspice resets to the rest
 point before every charge (``alterparam`` and ``reset`` in one session), so
 every pulse starts from rest. The step is scaled by Ctest as simulated in
-the same deck (its admittance at 1 kHz), and 150 fC needs 0.749 V at
-typical and 0.682 V at slow. The peak is the depth of out below its mean
+the same deck (its admittance at 1 kHz). Ctest is 200.22 fF at typical and
+220.00 fF at slow, so 150 fC needs 0.749 V and 0.682 V. The peak is the depth of out below its mean
 over the 70 ns before the edge. These runs use ``reltol=1e-6 trtol=1`` and a
 0.2 ns step limit.
 
@@ -250,7 +261,7 @@ time average from the first arrival to the last. These runs use
 
 While in stays at rest, Mf empties Cf at no more than isat, so the mean
 input current must stay below it. With 100 fC pulses that limit is
-27.16 kHz at typical and 22.17 kHz at slow (isat of the model bench runs
+27.24 kHz at typical and 22.12 kHz at slow (isat of the model bench runs
 above).
 
 Records
@@ -284,7 +295,7 @@ Results
 Every figure in this section comes from the ``make model-check`` run whose
 records stand in ``doc/model_check/``, with its run folders in
 ``build/model_check/``. Figures marked as transistors come from the
-extracted CSA core in the schematic channel; the others come from the
+extracted CSA core in the schematic channel, and the others come from the
 model.
 
 Gain and INL
@@ -297,52 +308,47 @@ Gain and INL
      - typical
      - slow
    * - Gain, model, best line 1 to 100 fC (mV/fC)
-     - 0.9905
+     - 0.9904
      - 0.9149
    * - Gain, transistors, best line 1 to 100 fC (mV/fC)
      - 0.9777
-     - 0.9069
+     - 0.9071
    * - Largest \|INL\| up to 100 fC, model sweep (%)
-     - 0.046
-     - 0.048
+     - 0.0461
+     - 0.0348
    * - Largest \|INL\| up to 150 fC, model sweep (%)
-     - 0.128
-     - 0.128
+     - 0.1287
+     - 14.7947
    * - Largest \|INL\| from 0.5 to 1 fC, model sweep (%)
-     - 0.017
-     - 0.020
+     - 0.0176
+     - 0.0188
    * - Largest \|INL\| up to 100 fC, transistors (%)
-     - 0.034
-     - 0.038
+     - 0.0328
+     - 0.0338
    * - \|INL\| at 150 fC, transistors (%)
-     - 0.367
-     - 2.735
+     - 0.3624
+     - 1.8739
    * - Largest \|INL\| up to 100 fC, model at the bench's charges (%)
-     - 0.027
-     - 0.028
+     - 0.0271
+     - 0.0230
    * - Largest \|INL\| up to 150 fC, model at the bench's charges (%)
-     - 0.087
-     - 0.085
+     - 0.0868
+     - 14.8128
    * - Model peak against transistors, 1 to 100 fC (%)
-     - +0.88 to +1.37
-     - +0.53 to +0.94
+     - +0.873 to +1.365
+     - +0.549 to +0.902
    * - Model peak against transistors, 150 fC (%)
-     - +1.63
-     - +2.82
+     - +1.622
+     - -7.945
 
 Up to 100 fC the INL of both stays under 0.05 %, and the model's INL at
-the bench's charges is within 0.061 % of the transistors' at every charge.
-The two curves bend in opposite directions, though: the transistors' 100 fC
-point lies 0.034 % (typical) and 0.038 % (slow) under their line, and the
-model's points near 100 fC lie 0.046 % and 0.048 % over its own. The
-model's gain is 1.3 % high at typical and 0.9 % high at slow, and its error
-grows with charge, from 0.9 % at 1 fC to 1.4 % at 100 fC at typical.
-
-The model misses the transistors' compression at 150 fC. The transistors'
-150 fC pulse falls 0.37 % of full scale under the line at typical and
-2.74 % at slow, where the model's lies 0.13 % over it at both corners. At
-150 fC the model's peak is 1.6 % (typical) and 2.8 % (slow) above the
-transistors'.
+the bench's charges is within 0.058 % (typical) and 0.049 % (slow) of the
+transistors' at every charge. The two curves bend in opposite directions,
+though. The transistors' 100 fC point lies 0.033 % (typical) and 0.034 % (slow)
+under their line, and the model's points near 100 fC lie up to 0.046 % (typical) and
+0.035 % (slow) over its own. The model's gain is 1.3 % high at typical and
+0.9 % high at slow, and its error grows with charge, from 0.9 % at 1 fC to
+1.4 % at 100 fC at typical.
 
 Pile-up
 ~~~~~~~
@@ -360,83 +366,83 @@ hold 200 pulses, the transistor rows 100.
      - Least peak (mV)
      - Mean csa_out (mV)
    * - 5
-     - 0.5
+     - 0.500
      - model
-     - 99.21
-     - 98.22
-     - 475.3
+     - 98.384
+     - 15.795
+     - 474.29
    * - 10
-     - 1.0
+     - 1.000
      - model
-     - 99.16
-     - 74.94
-     - 509.7
+     - 97.082
+     - 7.465
+     - 507.31
    * - 15
-     - 1.5
+     - 1.500
      - model
-     - 98.40
-     - 19.00
-     - 569.6
+     - 92.051
+     - 4.759
+     - 555.94
    * - 15
-     - 1.5
+     - 1.500
      - transistors
-     - 96.25
-     - 41.78
-     - 547.7
+     - 96.477
+     - 41.869
+     - 546.20
    * - 20
-     - 2.0
+     - 2.000
      - model
-     - 93.39
-     - 3.74
-     - 659.0
+     - 82.924
+     - 3.261
+     - 618.06
    * - 25
-     - 2.5
+     - 2.500
      - model
-     - 80.17
-     - 2.74
-     - 777.3
+     - 68.579
+     - 2.619
+     - 682.18
    * - 30
-     - 3.0
+     - 3.000
      - model
-     - 64.65
-     - 2.33
-     - 866.7
+     - 54.870
+     - 2.316
+     - 733.04
    * - 40
-     - 4.0
+     - 4.000
      - model
-     - 37.70
-     - 2.03
-     - 1015.3
+     - 34.704
+     - 2.036
+     - 817.49
    * - 50
-     - 5.0
+     - 5.000
      - model
-     - 21.06
-     - 1.88
-     - 1073.8
+     - 20.152
+     - 1.877
+     - 861.13
    * - 60
-     - 6.0
+     - 6.000
      - model
-     - 13.80
-     - 1.76
-     - 1094.9
+     - 12.955
+     - 1.768
+     - 881.42
    * - 60
-     - 6.0
+     - 6.000
      - transistors
-     - 31.32
-     - 6.55
-     - 1016.7
+     - 31.282
+     - 6.498
+     - 1017.73
    * - 80
-     - 8.0
+     - 8.000
      - model
-     - 8.35
-     - 1.62
-     - 1113.7
+     - 7.328
+     - 1.618
+     - 898.78
    * - 100
-     - 10.0
+     - 10.000
      - model
-     - 6.57
-     - 1.51
-     - 1121.8
+     - 5.387
+     - 1.517
+     - 905.27
 
 .. list-table:: slow
    :header-rows: 1
@@ -448,86 +454,86 @@ hold 200 pulses, the transistor rows 100.
      - Least peak (mV)
      - Mean csa_out (mV)
    * - 5
-     - 0.5
+     - 0.500
      - model
-     - 91.14
-     - 22.36
-     - 580.6
+     - 85.152
+     - 5.570
+     - 577.84
    * - 10
-     - 1.0
+     - 1.000
      - model
-     - 89.83
-     - 10.06
-     - 623.7
+     - 77.194
+     - 4.056
+     - 609.24
    * - 15
-     - 1.5
+     - 1.500
      - model
-     - 83.58
-     - 4.02
-     - 692.4
+     - 65.970
+     - 3.397
+     - 646.44
    * - 15
-     - 1.5
+     - 1.500
      - transistors
-     - 80.38
-     - 24.45
-     - 664.2
+     - 81.300
+     - 23.656
+     - 662.61
    * - 20
-     - 2.0
+     - 2.000
      - model
-     - 69.68
-     - 2.83
-     - 775.7
+     - 53.018
+     - 2.776
+     - 681.60
    * - 25
-     - 2.5
+     - 2.500
      - model
-     - 54.70
-     - 2.43
-     - 840.7
+     - 41.971
+     - 2.425
+     - 710.83
    * - 30
-     - 3.0
+     - 3.000
      - model
-     - 42.91
-     - 2.24
-     - 896.5
+     - 33.881
+     - 2.238
+     - 733.99
    * - 40
-     - 4.0
+     - 4.000
      - model
-     - 23.64
-     - 2.02
-     - 965.4
+     - 20.718
+     - 2.012
+     - 771.28
    * - 50
-     - 5.0
+     - 5.000
      - model
-     - 14.71
-     - 1.87
-     - 991.8
+     - 13.083
+     - 1.867
+     - 789.13
    * - 60
-     - 6.0
+     - 6.000
      - model
-     - 10.26
-     - 1.76
-     - 1005.1
+     - 9.178
+     - 1.762
+     - 799.15
    * - 60
-     - 6.0
+     - 6.000
      - transistors
-     - 22.09
-     - 5.45
-     - 959.4
+     - 21.882
+     - 5.403
+     - 960.49
    * - 80
-     - 8.0
+     - 8.000
      - model
-     - 6.71
-     - 1.61
-     - 1016.5
+     - 5.732
+     - 1.609
+     - 808.65
    * - 100
-     - 10.0
+     - 10.000
      - model
-     - 5.30
-     - 1.50
-     - 1021.0
+     - 4.442
+     - 1.500
+     - 812.33
 
-The model's in stays within 28.4 mV (typical) and 25.4 mV (slow) of its
-rest up to 100 kHz, 200 pulses.
+At 100 kHz the model's mean of in lies 28.6 mV (typical) and 25.8 mV (slow)
+below its rest.
 
 Agreement on the same trains
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -543,91 +549,87 @@ The transistors and the model ran the same 100 arrivals at 15 and 60 kHz.
      - slow, 15 kHz
      - slow, 60 kHz
    * - Mean peak, model (mV)
-     - 99.00
-     - 15.02
-     - 86.58
-     - 11.29
+     - 93.122
+     - 13.249
+     - 70.014
+     - 9.281
    * - Mean peak, transistors (mV)
-     - 96.25
-     - 31.32
-     - 80.38
-     - 22.09
+     - 96.477
+     - 31.282
+     - 81.300
+     - 21.882
    * - Least peak, model (mV)
-     - 57.88
-     - 1.77
-     - 5.75
-     - 1.76
+     - 5.976
+     - 1.768
+     - 3.397
+     - 1.762
    * - Least peak, transistors (mV)
-     - 41.78
-     - 6.55
-     - 24.45
-     - 5.45
+     - 41.869
+     - 6.498
+     - 23.656
+     - 5.403
    * - Mean csa_out, model (mV)
-     - 558.4
-     - 1079.8
-     - 681.6
-     - 1001.8
+     - 548.55
+     - 877.93
+     - 644.50
+     - 799.59
    * - Mean csa_out, transistors (mV)
-     - 547.7
-     - 1016.7
-     - 664.2
-     - 959.4
+     - 546.20
+     - 1017.73
+     - 662.61
+     - 960.49
    * - Mean of in, model (mV)
-     - 451.0
-     - 434.9
-     - 553.0
-     - 537.3
+     - 450.20
+     - 433.94
+     - 551.74
+     - 536.29
    * - Mean of in, transistors (mV)
-     - 451.0
-     - 441.1
-     - 552.9
-     - 540.1
+     - 450.40
+     - 440.76
+     - 552.36
+     - 539.73
    * - Rms of the pulse-by-pulse peak difference (mV)
-     - 5.3
-     - 19.7
-     - 12.4
-     - 13.6
+     - 13.795
+     - 20.722
+     - 18.091
+     - 14.313
 
 Where the model and the transistors disagree
 --------------------------------------------
 
-At 15 kHz, below Mf's limit, the model's mean peak is 2.9 % high at
-typical and 7.7 % high at slow, and single pulses differ by up to 26.9 mV
-at typical and 36.0 mV at slow (rms 5.3 and 12.4 mV). At 60 kHz, beyond
-the limit, the model's mean peak is about half of the transistors' (15.0
-against 31.3 mV at typical, 11.3 against 22.1 mV at slow), although the
-mean of in agrees within 6.3 mV. Both misses come from csa_out.
+Single pulses up to 100 fC agree within 1.4 % in peak and 0.06 % in INL.
+The model departs from the transistors wherever csa_out climbs high.
 
-csa_out compresses before the model's ceiling
-   The model's csa_out rises by the full charge over Cf up to out_ceiling
-   (1.165 V at typical, 1.056 V at slow), taken from a 1 pC overdrive. In
-   the transistors the step already shrinks below that level. In the
-   15 kHz train at typical the pulse at 966.7 us arrives with csa_out at
-   0.818 V and lifts it by 0.162 V, where 100 fC on Cf gives 0.198 V, and
-   its peak is 79.6 mV. The model lifts its csa_out from 0.840 V by
-   0.196 V, and its peak is 99.3 mV. This is also the 150 fC compression
-   that the INL above shows. It makes the transistors' least peak at
-   15 kHz at typical (41.8 mV) lower than the model's (57.9 mV), and it
-   lowers the transistors' mean peak at 15 kHz at both corners.
+csa_out compresses at a lower level in the model
+   The model's csa_out follows the charge over Cf up to out_ceiling and
+   clamps there. The held-in sweep places that ceiling at 0.940 V (typical)
+   and 0.846 V (slow), where 1 pC reaches 1.165 V and 1.056 V. The
+   transistors' closed loop keeps its gain above the held-in ceiling, and
+   at 60 kHz their csa_out averages 1.018 V at typical and 0.960 V at slow,
+   78 mV and 115 mV above the model's ceiling. The model's csa_out averages
+   140 mV (typical) and 161 mV (slow) lower, and its mean peak is 42 % of
+   the transistors' at both corners (13.2 against 31.3 mV at typical, 9.3
+   against 21.9 mV at slow).
 
-csa_out sits higher and clips harder in the model
-   At 60 kHz csa_out averages 1.082 V at the pulses' arrivals in the model
-   and 1.014 V in the transistors at typical (0.997 and 0.955 V at slow).
-   An average model pulse therefore meets the clamp at out_ceiling after
-   83 mV of its 198 mV rise at typical, and after 59 mV of 180 mV at slow.
-   52 of the model's 100 pulses at typical and 56 at slow peak under 5 mV,
-   and none of the transistors'. The model's in falls 6.3 mV (typical) and
-   2.8 mV (slow) further than the transistors' to carry the same mean
-   current through Mf. At 15 kHz at slow, after a cluster clips csa_out,
-   the model's least peak is 5.7 mV where the transistors give 24.4 mV on
-   the same train.
+Pile-up below Mf's limit
+   At 15 kHz clusters already drive the model into its ceiling. Its mean
+   peak is 3.5 % low at typical and 13.9 % low at slow, and its least peak
+   is 6.0 mV and 3.4 mV where the transistors give 41.9 mV and 23.7 mV on
+   the same train (rms difference 13.8 and 18.1 mV). Clusters clip the
+   model even at 5 kHz, where its least peak is 15.8 mV at typical and
+   5.6 mV at slow. No transistor run covers that rate.
 
-Clusters clip the model even at low rates. At 5 kHz at slow, four pulses
-within 28 us (7.350 to 7.378 ms of that train) drive the model's csa_out to
-1.018 V and the last of them peaks at 22.4 mV. No transistor run covers
-that rate.
+Pile-up beyond Mf's limit
+   At 60 kHz the model's in falls 6.8 mV (typical) and 3.4 mV (slow)
+   further than the transistors' to carry the same mean current through
+   Mf, and single pulses differ by 20.7 mV and 14.3 mV rms.
 
-Use the model for single pulses up to 100 fC and for mean rates well
-below Mf's limit. Do not use it for pile-up near or beyond the limit, for
-clusters that stack csa_out above about 0.8 V, or for charges above
-100 fC.
+150 fC
+   At typical the model's 150 fC point lies 0.13 % of full scale over its
+   line, where the transistors' lies 0.36 % under theirs, and the model's
+   peak is 1.6 % high. At slow the model's pulse reaches the ceiling. Its
+   INL is -0.71 % at 119 fC and -14.8 % at 150 fC, against -1.87 % for the
+   transistors at 150 fC, and its peak is 7.9 % under the transistors'.
+
+Use the model for single pulses up to 100 fC. Do not use it for pile-up
+at any rate that lets pulses stack, or for charges above 100 fC.
