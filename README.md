@@ -237,15 +237,19 @@ at its floor. Every module is continuous-time.
 The command bench `model` (`tcl/model.tcl`) takes every parameter from
 block benches of the transistor channel at the corner it runs at: Ctest, Cf
 and Rf from the closed loop at 100 kHz, gm, rout and cout from the loaded
-open-loop sweep, the swing from 1 pC of each sign, I_sat, Ut and Ut_rev
+open-loop sweep, the ceiling of csa_out where the gain of a held-input
+sweep falls to 1 % and its floor from 1 pC of holes, I_sat, Ut and Ut_rev
 from a DC sweep of the current drawn from in, C0 and R0 from the pole-zero
 branch's admittance at 1 MHz, and Rsh and the two time constants from a
 step into the pole-zero network and shaper. The fits are in
 `tcl/modelfit.tcl`. The bench then runs model and transistors side by side
 at 50 fC and prints `peak_err_pct`, which the row `model_match` holds at
 3 % at every corner, and the model's own charge gain, which the row
-`model_gain_typical` holds at 0.85 to 1.15 mV/fC at typical. `doc/model.rst`
-gives the equations and what `make model-check` found.
+`model_gain_typical` holds at 0.85 to 1.15 mV/fC at typical. The model
+agrees with the transistors up to 100 fC, but its ceiling compresses
+pulses at other levels than the transistors do, so it misses at 150 fC and
+under pile-up beyond Mf's current limit. `doc/model.rst` gives the
+equations and what `make model-check` found, misses included.
 
 The datasheet, `doc/datasheet.rst`, is written by `make datasheet`
 (`tcl/datasheet.tcl`) from the sign-off run, its own benches in
