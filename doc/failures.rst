@@ -508,3 +508,20 @@ Soft swing with limexp
    of two such terms fell to zero and the CSA model rested at its floor.
    The soft limits use max(u, 0) + ln(1 + exp(-abs(u))). OpenVAF also rejects
    floor as a parameter name and limexp inside a condition.
+
+Model ceiling at the wrong level
+   Clamped at the level that 1 pC reaches (1.165 V at typical), the CSA
+   model kept full pulses where the transistors lose 20 % near 0.98 V.
+   Clamped at the held-in sweep's 1 % gain point (0.940 V at typical,
+   0.846 V at slow), it compresses too early, and at slow its INL at 150 fC
+   is -14.8 % against -1.87 %. Not fixed; design review case 28.
+
+Model operating point singular from zero
+   With the source term of Mf, the first Newton step from zero volts is
+   singular at in, because the term starts near exp(17). The model deck
+   sets a nodeset at the rest level of in.
+
+Supply reaching out in the shaper band
+   out - bl follows vdd at -9 to -11 dB near 2 MHz at three corners,
+   because the fold node follows vxf and M1's output conductance turns
+   that into current. Not fixed; design review case 26.
