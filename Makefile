@@ -10,7 +10,11 @@ PYTHON_EXE ?= /opt/eda/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 NETLISTS := $(CELLS:%=build/%.spice)
 
-.PHONY: netlist model layout extract picture sim enc test check clean
+# What every bench of signoff/sarpik.toml reads: the leaf netlists, the
+# compiled model and the drawn core
+BENCH_INPUTS := netlist model layout
+
+.PHONY: netlist model layout extract picture sim enc noise test check clean
 
 netlist: $(NETLISTS)
 
@@ -51,17 +55,17 @@ extract: layout netlist
 sim:
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; \
 	  *) echo "unknown corner '$(CORNER)'; corners: $(CORNERS)"; exit 2;; esac
-	@$(MAKE) --no-print-directory netlist
+	@$(MAKE) --no-print-directory $(BENCH_INPUTS)
 	signoff sim signoff/sarpik.toml channel --corner $(CORNER)
 	@grep -v '^peaking_ns' build/signoff/sarpik.sim.channel/spec/channel/$(CORNER)/post.log
 
-enc: netlist
+enc: $(BENCH_INPUTS)
 	signoff sim signoff/sarpik.toml enc --corner typical
 	@cat build/signoff/sarpik.sim.enc/spec/enc/typical/post.log
 
 # Margins over Vdsat of the held devices at each corner, from the schematic
 .PHONY: op crossings
-op: netlist layout
+op: $(BENCH_INPUTS)
 	@mkdir -p build/op; status=0; for corner in $(CORNERS); do \
 	  echo "== op $$corner"; \
 	  signoff sim signoff/sarpik.toml op --corner $$corner \
@@ -72,7 +76,7 @@ op: netlist layout
 
 # Crossings of the specification's ranges that the locked corners leave out,
 # one bench and one corner a run, on the schematic; CI does not run them
-crossings: netlist
+crossings: $(BENCH_INPUTS)
 	@status=0; for corner in ss_1v32_cold ff_1v08_hot ff_1v08_cold sf_1v08_hot \
 	    sf_1v08_cold fs_1v08_hot fs_1v08_cold ss_bcs ff_wcs ff_wcs_1v08; do \
 	  for bench in op csa_gain loops undershoot; do \
@@ -82,10 +86,20 @@ crossings: netlist
 	  done; \
 	done; exit $$status
 
+# Share of each block and device in the noise power of out - bl, on the
+# schematic so that devices keep their names
+noise:
+	@case " $(CORNERS) " in *" $(CORNER) "*) ;; \
+	  *) echo "unknown corner '$(CORNER)'; corners: $(CORNERS)"; exit 2;; esac
+	@$(MAKE) --no-print-directory $(BENCH_INPUTS)
+	signoff sim $(DATASHEET) noise_budget --corner $(CORNER) --schematic --samples 0 \
+	  --out build/noise/$(CORNER)
+	@cat build/noise/$(CORNER)/spec/noise_budget/$(CORNER)/post.log
+
 test:
 	tclsh tests/all.tcl
 
-check: test netlist model layout
+check: test $(BENCH_INPUTS)
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || status=1; \
@@ -104,14 +118,16 @@ MODEL_CHECK ?= doc/model_check
 .PHONY: datasheet datasheet-inputs datasheet-sims
 
 datasheet: datasheet-sims
-	tclsh tcl/datasheet.tcl -signoff $(SIGNOFF_RUN) -runs build/datasheet -records $(MODEL_CHECK)
+	tclsh datasheet/datasheet.tcl -signoff $(SIGNOFF_RUN) -runs build/datasheet -records $(MODEL_CHECK)
 
-datasheet-inputs:
-	@test -f $(SIGNOFF_RUN)/spec/values.csv || { \
-	  echo "$(SIGNOFF_RUN)/spec/values.csv is missing: run the sign-off first (make check)"; exit 1; }
+# The sign-off run that the datasheet quotes, made here when it is missing
+$(SIGNOFF_RUN)/spec/values.csv: | $(BENCH_INPUTS)
+	signoff run signoff/sarpik.toml
+
+datasheet-inputs: $(SIGNOFF_RUN)/spec/values.csv
 	@command -v gnuplot >/dev/null || { echo "missing tool: gnuplot (Debian package gnuplot-nox)"; exit 1; }
 
-datasheet-sims: datasheet-inputs netlist model layout
+datasheet-sims: datasheet-inputs $(BENCH_INPUTS)
 	@mkdir -p build/datasheet; status=0; \
 	signoff sim $(DATASHEET) ds_psrr ds_overload ds_power --corner $$(echo $(CORNERS) | tr ' ' ,) \
 	  --samples 0 -j 6 --out build/datasheet/corners > build/datasheet/corners.log 2>&1 & corners=$$!; \
@@ -126,4 +142,4 @@ datasheet-sims: datasheet-inputs netlist model layout
 .PHONY: model-check
 
 model-check: model netlist layout
-	tclsh tcl/model_check.tcl typical slow
+	tclsh model_check/model_check.tcl typical slow
