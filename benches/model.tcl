@@ -16,6 +16,15 @@ proc working_check {} {
         "  echo \"operating point is not a working channel\"" "  quit 1" "end"]
 }
 
+# The same with in held at its rest level: csa_out and bl must come back to
+# their closed-loop rest. The window is wider, because the open-loop gain
+# turns the printed precision of in into millivolts at csa_out.
+proc held_check {csa_out bl} {
+    return [list "op" \
+        [format "if abs(v(xchan.csa_out) - %.6f) > 0.05 | abs(v(bl) - %.6f) > 0.02" $csa_out $bl] \
+        "  echo \"operating point with in held is not the channel's rest\"" "  quit 1" "end"]
+}
+
 # Run a deck of the transistor channel and read the values it printed
 proc run_deck {name title body {required {}}} {
     global work header netlist fixture vdd
@@ -55,7 +64,7 @@ dict with rest {}
 puts "model: CSA open loop"
 run_deck csa_open "CSA block, in held" [list \
     "Vcal calsrc 0 dc 1.0" "Vforce in 0 dc $in_v ac 1" ".control" "set num_threads=1" \
-    "op" "ac dec 20 1 2g" "let a_re = real(v(xchan.csa_out))" \
+    {*}[held_check $csa_out_v $bl_v] "ac dec 20 1 2g" "let a_re = real(v(xchan.csa_out))" \
     "let a_im = imag(v(xchan.csa_out))" "set wr_singlescale" "set wr_vecnames" \
     "wrdata csa_open_ac.dat a_re a_im" \
     [format "dc Vforce %.6f %.6f -5u" $in_v [expr {$in_v - 0.005}]] \
@@ -215,8 +224,8 @@ set figures [dict create in_v $in_v cf_pf [expr {$cf * 1e12}] \
     tau_rc_ns [expr {[dict get $shaper tau_rc] * 1e9}] \
     tau_lag_ns [expr {[dict get $shaper tau_lag] * 1e9}] shaper_floor_v $shaperFloor]
 set modelRun [list "* behavioural channel, 50 fC" $header {*}[modeldeck::channel $figures] $source \
-    ".control" {*}[modeldeck::load $root] "set num_threads=1" "set wr_singlescale" \
-    "set wr_vecnames" "tran 0.1n 2.5u 0 0.5n" "wrdata model50.dat v(out) v(ref) v(csa_out)" \
+    ".control" {*}[modeldeck::load $root] "set num_threads=1" {*}[modeldeck::rest_check] \
+    "set wr_singlescale" "set wr_vecnames" "tran 0.1n 2.5u 0 0.5n" "wrdata model50.dat v(out) v(ref) v(csa_out)" \
     ".endc" ".end"]
 ngspice::run $work model50 [join $modelRun "\n"]
 lassign [read_columns model50.dat "model record"] times outV refV csaV

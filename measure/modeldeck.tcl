@@ -45,6 +45,15 @@ proc modeldeck::channel {figures} {
             [dict get $figures in_v]]]
 }
 
+# Control lines that stop a behavioural deck unless its operating point
+# rests at the reference, because a failed one turns silently into a
+# transient one
+proc modeldeck::rest_check {} {
+    return [list "op" \
+        "if abs(v(in) - v(ref)) > 0.02 | abs(v(csa_out) - v(ref)) > 0.02 | abs(v(out) - v(ref)) > 0.02" \
+        "  echo \"operating point of the model is not at rest\"" "  quit 1" "end"]
+}
+
 # Control lines that load the compiled blocks, which must exist
 proc modeldeck::load {root} {
     set lines {}
