@@ -109,8 +109,8 @@ clean:
 	rm -rf build
 
 # Datasheet: its own benches, then doc/datasheet.rst and its plots from them,
-# from the sign-off run and from the model-check records. The two sims run
-# side by side on six and two cores.
+# from the sign-off run and from the model-check records. The corner sims run
+# on six cores beside the ENC sweep and the noise budget on two.
 DATASHEET := datasheet/sarpik_datasheet.toml
 SIGNOFF_RUN ?= build/signoff/sarpik
 MODEL_CHECK ?= doc/model_check
@@ -129,12 +129,14 @@ datasheet-inputs: $(SIGNOFF_RUN)/spec/values.csv
 
 datasheet-sims: datasheet-inputs $(BENCH_INPUTS)
 	@mkdir -p build/datasheet; status=0; \
-	signoff sim $(DATASHEET) ds_psrr ds_overload ds_power --corner $$(echo $(CORNERS) | tr ' ' ,) \
+	signoff sim $(DATASHEET) ds_overload ds_power --corner $$(echo $(CORNERS) | tr ' ' ,) \
 	  --samples 0 -j 6 --out build/datasheet/corners > build/datasheet/corners.log 2>&1 & corners=$$!; \
-	signoff sim $(DATASHEET) ds_enc --corner typical,slow_hot --samples 0 -j 2 \
-	  --out build/datasheet/enc > build/datasheet/enc.log 2>&1 & enc=$$!; \
+	{ signoff sim $(DATASHEET) ds_enc --corner typical,slow_hot --samples 0 -j 2 \
+	    --out build/datasheet/enc > build/datasheet/enc.log 2>&1 && \
+	  signoff sim $(DATASHEET) noise_budget --corner typical,slow_hot --schematic --samples 0 -j 2 \
+	    --out build/datasheet/noise > build/datasheet/noise.log 2>&1; } & enc=$$!; \
 	wait $$corners || status=1; wait $$enc || status=1; \
-	cat build/datasheet/corners.log build/datasheet/enc.log; exit $$status
+	cat build/datasheet/corners.log build/datasheet/enc.log build/datasheet/noise.log; exit $$status
 
 # Model check at typical and slow, outside CI: the model bench, the channel
 # bench and two transistor pile-up runs at each corner, against a charge

@@ -90,4 +90,26 @@ test datasheet-table-empty {a table with an empty cell fails} -body {
     rst::table "Power" {Block typical} {{csa 1321.5} {pz {}}}
 } -returnCodes error -result "table 'Power' has an empty cell in row 'pz | '"
 
+test datasheet-fill {each field goes where the template names it} -body {
+    rst::fill "Gain @gain@ mV/fC\n\n@table@\nat @gain@" {gain 0.978 table ".. list-table:: T"}
+} -result "Gain 0.978 mV/fC\n\n.. list-table:: T\nat 0.978"
+
+test datasheet-fill-missing {a template field without a value fails} -body {
+    rst::fill "Gain @gain@ and @peaking@" {gain 0.978}
+} -returnCodes error -result "template field @peaking@ has no value"
+
+test datasheet-fill-unused {a field that the template never names fails} -body {
+    rst::fill "Gain @gain@" {gain 0.978 peaking 82}
+} -returnCodes error -result "field peaking is not in the template"
+
+test datasheet-fill-plain {text with no field and a lone at sign is kept} -body {
+    rst::fill "mail @ noon, @gain@" {gain 1}
+} -result "mail @ noon, 1"
+
+test datasheet-capture {a captured table leaves the document alone and drops its blank end} -body {
+    set rst::lines {kept}
+    set block [rst::capture {rst::table "T" {a b} {{1 2}}}]
+    list $rst::lines [llength [split $block "\n"]] [string index $block end]
+} -result {kept 7 2}
+
 cleanupTests
