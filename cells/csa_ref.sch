@@ -60,26 +60,10 @@ C {sg13g2_pr/cap_cmim.sym} 940 1770 0 0 {name=CFNB model=cap_cmim w=57.7u l=57.7
 C {lab_pin.sym} 940 1740 0 1 {name=l23 sig_type=std_logic lab=ng5}
 C {lab_pin.sym} 940 1800 0 1 {name=l24 sig_type=std_logic lab=vss}
 T {10 pF gate filter of M5, two 5 pF plates} 1000 1700 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1360 1660 0 0 {name=RX w=1u l=76.5u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1360 1630 0 1 {name=l25 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1360 1690 0 1 {name=l26 sig_type=std_logic lab=vx}
-T {20 kOhm: Vx = vdd - 0.2 V} 1420 1700 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1780 1660 0 0 {name=MRX w=8u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1800 1630 0 1 {name=l27 sig_type=std_logic lab=nx}
-C {lab_pin.sym} 1800 1690 0 1 {name=l28 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1760 1660 0 0 {name=l29 sig_type=std_logic lab=ngr}
-C {lab_pin.sym} 1800 1660 0 1 {name=l30 sig_type=std_logic lab=vss}
-T {10 uA sink, copy of M5R} 1840 1700 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2200 1660 0 0 {name=MRXC w=10u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2220 1630 0 1 {name=l31 sig_type=std_logic lab=vx}
-C {lab_pin.sym} 2220 1690 0 1 {name=l32 sig_type=std_logic lab=nx}
-C {lab_pin.sym} 2180 1660 0 0 {name=l33 sig_type=std_logic lab=ibn}
-C {lab_pin.sym} 2220 1660 0 1 {name=l34 sig_type=std_logic lab=vss}
-T {copy of MNC, holds MRX at the Vds of M5R} 2260 1700 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 100 1920 0 0 {name=RXF w=0.5u l=170u model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 100 1890 0 1 {name=l35 sig_type=std_logic lab=vx}
+C {lab_pin.sym} 100 1890 0 1 {name=l35 sig_type=std_logic lab=pa}
 C {lab_pin.sym} 100 1950 0 1 {name=l36 sig_type=std_logic lab=vxf}
-T {about 0.5 MOhm, filters the noise of Vx} 160 1960 0 0 0.2 0.2 {}
+T {about 0.5 MOhm from pa, so Vx is vdd less the drop of M2R, which MPC holds just over saturation: the fold node then gives M2 the source-drain voltage of M2R at every process and temperature, where a drop from 10 uA in rppd followed the resistor corner; it also filters the noise of Vx} 160 1960 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 520 1920 0 0 {name=CXF model=cap_cmim w=57.7u l=57.7u m=1 spiceprefix=X}
 C {lab_pin.sym} 520 1890 0 1 {name=l37 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 520 1950 0 1 {name=l38 sig_type=std_logic lab=vxf}

@@ -167,13 +167,116 @@ crossing, so ``ff_1v08_hot``, ``fs_1v08_hot`` and ``ff_wcs`` are met.
 through RX in rppd. With low-resistance passives it is 0.186 V, and M2 needs
 0.19 V with ss transistors at 85 C. Kept.
 
+Attempt 3: Vx from the drain of M2R
+-----------------------------------
+
+Changed in csa_ref: RX, MRX and MRXC (the 10 uA through 20 kOhm of rppd
+that made Vx) are taken out, and the filter resistor RXF takes Vx from pa,
+the drain of M2R. MPC holds M2R just over saturation with a Vsg that
+follows the PMOS process and the temperature, so the fold node gives M2 the
+source-drain voltage of M2R, whatever the resistor corner. It also saves
+10 uA.
+
+Run: op at the four locked corners and the ten crossings on the schematic
+(``build/cx/op.CORNER``), then csa_gain at the locked corners and
+``ss_bcs``, loops at typical and fast, enc and psrr at typical, startup and
+channel at slow and channel and undershoot at typical, on the extracted
+core.
+
+Figures (least margin of M1 to M5, mV, schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Margin
+     - Least device
+     - M2 (mV)
+     - M2R (mV)
+   * - typical
+     - 76.8
+     - M2
+     - 76.8
+     - 61.8
+   * - slow
+     - 88.5
+     - M2
+     - 88.5
+     - 96.9
+   * - slow_hot
+     - 55.8
+     - M2
+     - 55.8
+     - 57.3
+   * - fast
+     - 25.5
+     - M4
+     - 135.3
+     - 30.3
+   * - ``ss_1v32_cold``
+     - 112.3
+     - M2
+     - 112.3
+     - 102.6
+   * - ``ff_1v08_hot``
+     - 32.4
+     - M4
+     - 51.0
+     - 26.4
+   * - ``ff_1v08_cold``
+     - 73.8
+     - M2
+     - 73.8
+     - 64.4
+   * - ``sf_1v08_hot``
+     - 52.5
+     - M2
+     - 52.5
+     - 42.5
+   * - ``sf_1v08_cold``
+     - 82.1
+     - M2
+     - 82.1
+     - 81.4
+   * - ``fs_1v08_hot``
+     - 43.8
+     - M5
+     - 50.0
+     - 41.7
+   * - ``fs_1v08_cold``
+     - 77.8
+     - M2
+     - 77.8
+     - 80.0
+   * - ``ss_bcs``
+     - 23.3
+     - M2
+     - 23.3
+     - 21.9
+   * - ``ff_wcs``
+     - 22.4
+     - M4
+     - 152.1
+     - 66.3
+   * - ``ff_wcs_1v08``
+     - 30.2
+     - M4
+     - 82.6
+     - 61.7
+
+The other figures hardly move: CSA gain 80.05, 78.38, 78.65 and 80.05 dB at
+typical, slow, slow_hot and fast and 78.45 dB at ``ss_bcs``, every loop's
+phase margin met at typical and fast (FVF on the NMOS side 87.8 and
+103.8 degrees), ENC 470.7 e- at typical, start-up 235 us at slow, INL up to
+100 fC 0.033 % at typical and slow and up to 150 fC 0.493 % at slow (0.504 %
+before), undershoot 0.086 % at typical.
+
+Kept. The row holds at every locked corner and every crossing, with 22.4 mV
+at ``ff_wcs`` (M4) as its least.
+
 Where the row stands
 --------------------
 
-The best figure at ``ss_bcs`` is 15.8 mV, set by M2. Attempt 1 showed that
-a larger Vx drop holds it and that a larger drop at every corner costs the
-swing at slow. A drop that follows the PMOS process instead of the resistor
-corner (a fraction of a PMOS diode's Vsg near its zero-TC density), made the
-same way in csa_ref and in the baseline block's copy of Vx so that bl keeps
-tracking in, would hold M2 at ``ss_bcs`` without moving the fold node at
-slow. It is not made.
+Met at every locked corner and every crossing since attempt 3, on the
+schematic; its least figure is 22.4 mV (M4 at ``ff_wcs``), and M2 keeps
+23.3 mV at ``ss_bcs``.
