@@ -10,6 +10,7 @@ C {iopin.sym} 180 -60 0 0 {name=p2 lab=vss}
 C {iopin.sym} 320 -60 0 0 {name=p3 lab=bl}
 C {iopin.sym} 460 -60 0 0 {name=p4 lab=vfb}
 C {iopin.sym} 600 -60 0 0 {name=p5 lab=ibn}
+C {iopin.sym} 740 -60 0 0 {name=p6 lab=vc1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 120 0 0 {name=MN0C
 l=2u
 w=80u
@@ -303,11 +304,11 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 2200 870 2 0 {name=l87 sig_type=std_logic lab=vd}
+C {lab_pin.sym} 2200 870 2 0 {name=l87 sig_type=std_logic lab=dr}
 C {lab_pin.sym} 2160 900 0 0 {name=l88 sig_type=std_logic lab=vgr}
 C {lab_pin.sym} 2200 930 2 0 {name=l89 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2200 900 2 0 {name=l90 sig_type=std_logic lab=vss}
-T {7 um at 40 uA, M1's current density, drain at vx} 2290 840 0 0 0.2 0.2 {}
+T {7 um at 40 uA, M1's current density, drain at d1's level under MRC} 2290 840 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2700 900 0 0 {name=CC
 model=cap_cmim
 w=57.7u
@@ -932,3 +933,24 @@ C {lab_pin.sym} 1120 3560 0 0 {name=l308 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1160 3590 2 0 {name=l309 sig_type=std_logic lab=ibn}
 C {lab_pin.sym} 1160 3560 2 0 {name=l310 sig_type=std_logic lab=vdd}
 T {1.2 uA into ibn from the vbp line, returns to MN0 the current that MNF draws} 1250 3500 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1660 3560 0 0 {name=MRC
+l=0.13u
+w=7u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1680 3530 2 0 {name=lmrc1 sig_type=std_logic lab=vd}
+C {lab_pin.sym} 1640 3560 0 0 {name=lmrc2 sig_type=std_logic lab=vc1}
+C {lab_pin.sym} 1680 3590 2 0 {name=lmrc3 sig_type=std_logic lab=dr}
+C {lab_pin.sym} 1680 3560 2 0 {name=lmrc4 sig_type=std_logic lab=vss}
+T {cascode of MR on vc1, an M1C finger at its density: MR's drain sits at d1's level} 1770 3500 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2180 3560 0 0 {name=CW_dr
+model=cparasitic
+C=5f
+spiceprefix=X
+}
+C {lab_pin.sym} 2180 3530 3 0 {name=lmrc5 sig_type=std_logic lab=dr}
+C {lab_pin.sym} 2180 3590 1 0 {name=lmrc6 sig_type=std_logic lab=vss}
+T {wire estimate: short local net} 2240 3600 0 0 0.2 0.2 {}

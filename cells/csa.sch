@@ -20,8 +20,9 @@ C {iopin.sym} 1320 -180 0 0 {name=p12 lab=ng5}
 C {iopin.sym} 1440 -180 0 0 {name=p13 lab=vxf}
 C {iopin.sym} 1560 -180 0 0 {name=p14 lab=vyf}
 C {iopin.sym} 1680 -180 0 0 {name=p15 lab=lgp}
+C {iopin.sym} 1800 -180 0 0 {name=p16 lab=vc1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 100 0 0 {name=M1 w=175u l=0.13u ng=26 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 70 0 1 {name=l1 sig_type=std_logic lab=fold}
+C {lab_pin.sym} 120 70 0 1 {name=l1 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 120 130 0 1 {name=l2 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 80 100 0 0 {name=l3 sig_type=std_logic lab=in}
 C {lab_pin.sym} 120 100 0 1 {name=l4 sig_type=std_logic lab=vss}
@@ -196,6 +197,18 @@ C {lab_pin.sym} 2220 1170 0 1 {name=l114 sig_type=std_logic lab=pa}
 C {lab_pin.sym} 2180 1140 0 0 {name=l115 sig_type=std_logic lab=pgr}
 C {lab_pin.sym} 2220 1140 0 1 {name=l116 sig_type=std_logic lab=vdd}
 T {1/112 of M2 at 10 uA in two fingers, M2 trimmed so that M1 gets 1.0 mA} 2260 1180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 1400 0 0 {name=M1C w=175u l=0.13u ng=26 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 1370 0 1 {name=l117 sig_type=std_logic lab=fold}
+C {lab_pin.sym} 120 1430 0 1 {name=l118 sig_type=std_logic lab=d1}
+C {lab_pin.sym} 80 1400 0 0 {name=l119 sig_type=std_logic lab=vc1}
+C {lab_pin.sym} 120 1400 0 1 {name=l120 sig_type=std_logic lab=vss}
+T {cascode of M1, its fingers and pitch: fold no longer reaches M1's drain, and gm into Cdb(M1) + Cgs puts d1 near 5 GHz} 160 1440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 1400 0 0 {name=CBN w=320u l=2u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 540 1370 0 1 {name=l121 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 540 1430 0 1 {name=l122 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 500 1400 0 0 {name=l123 sig_type=std_logic lab=g3}
+C {lab_pin.sym} 540 1400 0 1 {name=l124 sig_type=std_logic lab=vdd}
+T {7.5 pF MOS capacitor from vdd to g3, inverted by the 0.63 to 0.71 V under vdd at every corner: holds the boost_p crossover near 15 MHz; L 2 keeps the channel resistance out of that band} 580 1440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1780 1400 0 0 {name=M5R w=8u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1800 1370 0 1 {name=l127 sig_type=std_logic lab=na}
 C {lab_pin.sym} 1800 1430 0 1 {name=l128 sig_type=std_logic lab=vss}
@@ -210,22 +223,3 @@ C {sg13g2_pr/rppd.sym} 1360 2960 0 0 {name=RSFN w=10.5u l=76.5u model=rppd body=
 C {lab_pin.sym} 1360 2930 0 1 {name=l205 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1360 2990 0 1 {name=l206 sig_type=std_logic lab=sfn}
 T {1.9 kOhm, RPC/10.5: degenerates MLFN} 1420 3000 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1780 2960 0 0 {name=CBN1 model=cap_cmim w=28.7u l=28.7u m=1 spiceprefix=X}
-C {lab_pin.sym} 1780 2930 0 1 {name=lCBN1a sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1780 2990 0 1 {name=lCBN1b sig_type=std_logic lab=g3}
-C {sg13g2_pr/cap_cmim.sym} 1890 2960 0 0 {name=CBN2 model=cap_cmim w=28.7u l=28.7u m=1 spiceprefix=X}
-C {lab_pin.sym} 1890 2930 0 1 {name=lCBN2a sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1890 2990 0 1 {name=lCBN2b sig_type=std_logic lab=g3}
-C {sg13g2_pr/cap_cmim.sym} 2000 2960 0 0 {name=CBN3 model=cap_cmim w=28.7u l=28.7u m=1 spiceprefix=X}
-C {lab_pin.sym} 2000 2930 0 1 {name=lCBN3a sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2000 2990 0 1 {name=lCBN3b sig_type=std_logic lab=g3}
-C {sg13g2_pr/cap_cmim.sym} 1780 3070 0 0 {name=CBN4 model=cap_cmim w=28.7u l=28.7u m=1 spiceprefix=X}
-C {lab_pin.sym} 1780 3040 0 1 {name=lCBN4a sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1780 3100 0 1 {name=lCBN4b sig_type=std_logic lab=g3}
-C {sg13g2_pr/cap_cmim.sym} 1890 3070 0 0 {name=CBN5 model=cap_cmim w=28.7u l=28.7u m=1 spiceprefix=X}
-C {lab_pin.sym} 1890 3040 0 1 {name=lCBN5a sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1890 3100 0 1 {name=lCBN5b sig_type=std_logic lab=g3}
-C {sg13g2_pr/cap_cmim.sym} 2000 3070 0 0 {name=CBN6 model=cap_cmim w=28.7u l=28.7u m=1 spiceprefix=X}
-C {lab_pin.sym} 2000 3040 0 1 {name=lCBN6a sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2000 3100 0 1 {name=lCBN6b sig_type=std_logic lab=g3}
-T {7.5 pF in six plates within the 30 um limit of the kit's MIM generator: holds the boost_p crossover near 15 MHz for phase margin} 1840 3180 0 0 0.2 0.2 {}

@@ -18,6 +18,7 @@ C {iopin.sym} 1080 -180 0 0 {name=p10 lab=ng5}
 C {iopin.sym} 1200 -180 0 0 {name=p11 lab=vxf}
 C {iopin.sym} 1320 -180 0 0 {name=p12 lab=vyf}
 C {iopin.sym} 1440 -180 0 0 {name=p13 lab=lgp}
+C {iopin.sym} 1560 -180 0 0 {name=p14 lab=vc1}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 1400 0 0 {name=MPC w=28u l=0.8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 1370 0 1 {name=l1 sig_type=std_logic lab=pa}
 C {lab_pin.sym} 120 1430 0 1 {name=l2 sig_type=std_logic lab=pgr}
@@ -176,3 +177,29 @@ C {lab_pin.sym} 2220 3250 0 1 {name=l78 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2180 3220 0 0 {name=l79 sig_type=std_logic lab=ngr}
 C {lab_pin.sym} 2220 3220 0 1 {name=l80 sig_type=std_logic lab=vss}
 T {10 uA sink, copy of M5R} 2260 3260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 3480 0 0 {name=MRV w=15u l=0.8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 3450 0 1 {name=lvc1 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 120 3510 0 1 {name=lvc2 sig_type=std_logic lab=vc1t}
+C {lab_pin.sym} 80 3480 0 0 {name=lvc3 sig_type=std_logic lab=pgr}
+C {lab_pin.sym} 120 3480 0 1 {name=lvc4 sig_type=std_logic lab=vdd}
+T {10 uA source, copy of M2R; no cascode, because vc1t leaves it only 0.23 V at slow} 160 3520 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 3480 0 0 {name=MC1R w=1.75u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 3450 0 1 {name=lvc5 sig_type=std_logic lab=vc1t}
+C {lab_pin.sym} 540 3510 0 1 {name=lvc6 sig_type=std_logic lab=nc1}
+C {lab_pin.sym} 500 3480 0 0 {name=lvc7 sig_type=std_logic lab=vc1t}
+C {lab_pin.sym} 540 3480 0 1 {name=lvc8 sig_type=std_logic lab=vss}
+T {diode at the density of M1C, 1/100 of it, with its source at d1's level so the body effect matches} 580 3520 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 940 3480 0 0 {name=RC1 w=1u l=92u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 940 3450 0 1 {name=lvc9 sig_type=std_logic lab=nc1}
+C {lab_pin.sym} 940 3510 0 1 {name=lvc10 sig_type=std_logic lab=vss}
+T {24 kOhm at 10 uA: d1 sits 0.22 to 0.26 V over vss, 57 mV or more over Vdsat of M1, which peaks at fast} 1000 3520 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1360 3480 0 0 {name=RC1F w=0.5u l=500u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1360 3450 0 1 {name=lvc11 sig_type=std_logic lab=vc1t}
+C {lab_pin.sym} 1360 3510 0 1 {name=lvc12 sig_type=std_logic lab=vc1}
+T {about 1.5 MOhm, filter near 100 kHz: the noise of MRV and of the pgr line would reach d1; more would let the gate current of CC1F pull vc1 down} 1420 3520 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1780 3480 0 0 {name=CC1F w=40u l=2.5u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1800 3450 0 1 {name=lvc13 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1800 3510 0 1 {name=lvc14 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1760 3480 0 0 {name=lvc15 sig_type=std_logic lab=vc1}
+C {lab_pin.sym} 1800 3480 0 1 {name=lvc16 sig_type=std_logic lab=vss}
+T {1.2 pF MOS capacitor, inverted by vc1 (0.65 to 0.87 V); short fingers keep its channel noise off vc1} 1840 3520 0 0 0.2 0.2 {}

@@ -14,191 +14,9 @@ snap internal
 units microns
 load csa -force
 
-# Drawing helpers, all in um
-
-proc um {value} {
-    return [format "%.3fum" [expr {round($value * 200.0) / 200.0}]]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
-        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
-    paint $layer
-}
-
-proc hwire {layer x1 x2 y width} {
-    rect $layer $x1 [expr {$y - $width / 2.0}] $x2 [expr {$y + $width / 2.0}]
-}
-
-proc vwire {layer x y1 y2 width} {
-    rect $layer [expr {$x - $width / 2.0}] $y1 [expr {$x + $width / 2.0}] $y2
-}
-
-# Via stack between two metals at a point; via5 (TopVia1) needs its own
-# pad sizes
-proc stack {from to x y} {
-    for {set n $from} {$n < $to} {incr n} {
-        if {$n == 5} {
-            rect metal5 [expr {$x - 0.5}] [expr {$y - 0.5}] [expr {$x + 0.5}] [expr {$y + 0.5}]
-            rect via5 [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
-            rect metal6 [expr {$x - 0.82}] [expr {$y - 0.82}] [expr {$x + 0.82}] [expr {$y + 0.82}]
-        } else {
-            rect via$n [expr {$x - 0.21}] [expr {$y - 0.21}] [expr {$x + 0.21}] [expr {$y + 0.21}]
-        }
-    }
-}
-
-proc pin {name layer x y} {
-    box values [um [expr {$x - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$y + 0.1}]]
-    label $name c $layer
-}
-
-# Place one kit MOS centred at x y. Narrow devices get their gate contacts
-# further out, so that their short source and drain strips can be extended
-# to the minimum metal area.
-proc device {name type w l nf x y} {
-    set narrow [expr {$w < 1.0}]
-    set gtp [expr {$narrow ? 0.9 : 0.36}]
-    # The generator leaves no room for the widened diffusion ends of a
-    # finger under 0.3 um, so its guard ring is moved out
-    set extra {}
-    if {$w < 0.3} {
-        set extra {diff_tap_space 0.45}
-    }
-    box values 0 0 0 0
-    magic::gencell sg13g2::sg13_lv_$type $name w $w l $l nf $nf guard 1 \
-        conn_gates 1 gate_to_polycont $gtp doports 0 {*}$extra
-    select cell $name
-    lassign [box values] x1 y1 x2 y2
-    move to [um [expr {$x - ($x2 - $x1) / 2.0}]] [um [expr {$y - ($y2 - $y1) / 2.0}]]
-    select clear
-    set pitch [expr {$w < 0.3 ? $l + 0.44 : $l + 0.38}]
-    set weff [expr {max($w, 0.3)}]
-    dict set ::devices $name [dict create x $x y $y w $w nf $nf pitch $pitch \
-        bar [expr {$weff / 2.0 + $gtp}] rx [expr {($x2 - $x1) / 2.0 - 0.38}] \
-        ry [expr {($y2 - $y1) / 2.0 - 0.38}] half [expr {$narrow ? 0.6 : $w / 2.0 - 0.15}]]
-    if {$narrow} {
-        for {set i 0} {$i <= $nf} {incr i} {
-            set sx [strip $name $i]
-            vwire metal2 $sx [expr {$y - 0.6}] [expr {$y + 0.6}] 0.2
-            vwire metal1 $sx [expr {$y - 0.2}] [expr {$y + 0.2}] 0.3
-        }
-        if {$nf == 1} {
-            set bar [dict get $::devices $name bar]
-            hwire metal2 [expr {$x - 0.5}] [expr {$x + 0.5}] [expr {$y + $bar}] 0.29
-            hwire metal2 [expr {$x - 0.5}] [expr {$x + 0.5}] [expr {$y - $bar}] 0.29
-        }
-    }
-}
-
-proc get {name key} {
-    return [dict get $::devices $name $key]
-}
-
-# Centre of source or drain strip i, counted from the left
-proc strip {name i} {
-    set d [dict get $::devices $name]
-    return [expr {[dict get $d x] + ($i - [dict get $d nf] / 2.0) * [dict get $d pitch]}]
-}
-
-proc strips {name parity} {
-    set list {}
-    for {set i $parity} {$i <= [get $name nf]} {incr i 2} {
-        lappend list $i
-    }
-    return $list
-}
-
-# Centre x of a device that abuts the right side of another, sharing the
-# guard ring side; the rings stay 0.5 um apart because their contacts do not line up
-proc right_of {name type w l nf} {
-    set pitch [expr {$w < 0.3 ? $l + 0.44 : $l + 0.38}]
-    set rx [expr {$nf * $pitch / 2.0 + 0.59}]
-    return [expr {[get $name x] + [get $name rx] + $rx + 0.64}]
-}
-
-# Metal3 band across a device between y offsets lo and hi from its centre,
-# with via2 on the listed strips
-proc band {name lo hi list {x1 {}} {x2 {}}} {
-    set y [get $name y]
-    set left [expr {[get $name x] - [get $name rx] - 0.1}]
-    set right [expr {[get $name x] + [get $name rx] + 0.1}]
-    if {$x1 ne ""} { set left $x1 }
-    if {$x2 ne ""} { set right $x2 }
-    rect metal3 $left [expr {$y + $lo}] $right [expr {$y + $hi}]
-    foreach i $list {
-        set sx [strip $name $i]
-        rect via2 [expr {$sx - 0.1}] [expr {$y + $lo}] [expr {$sx + 0.1}] [expr {$y + $hi}]
-    }
-}
-
-# Via from a gate contact bar (Metal2) to Metal3 at x, top or bottom
-proc gate {name side x {to 3}} {
-    set y [expr {[get $name y] + ($side eq "top" ? 1 : -1) * [get $name bar]}]
-    rect via2 [expr {$x - 0.15}] [expr {$y - 0.1}] [expr {$x + 0.15}] [expr {$y + 0.1}]
-    rect metal3 [expr {$x - 0.21}] [expr {$y - 0.21}] [expr {$x + 0.21}] [expr {$y + 0.21}]
-    if {$to > 3} {
-        stack 3 $to $x $y
-    }
-    return $y
-}
-
-proc bar_y {name side} {
-    return [expr {[get $name y] + ($side eq "top" ? 1 : -1) * [get $name bar]}]
-}
-
-# Tie a guard ring's left or right side to a Metal3 band that crosses it
-proc ring_tie {name side y} {
-    set x [expr {[get $name x] + ($side eq "right" ? 1 : -1) * ([get $name rx] - 0.08)}]
-    rect via1 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
-    rect via2 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
-}
-
+source [file join $root layout draw.tcl]
 set devices [dict create]
-
-# Device sizes come from the schematic netlist, so that the drawing follows
-# every resize of the sheet; a device drawn in parts gets ng/parts fingers
-set netlist [dict create]
-set channel [open [file join $root build csa.spice] r]
-foreach line [split [read $channel] "\n"] {
-    if {[regexp {^(X\S+)\s} $line -> instance]} {
-        set values [dict create]
-        foreach {-> key value} [regexp -all -inline {(\w+)=([0-9.]+)u?} $line] {
-            dict set values $key $value
-        }
-        dict set netlist $instance $values
-    }
-}
-close $channel
-
-proc size {instance {parts 1}} {
-    set values [dict get $::netlist $instance]
-    set ng [dict get $values ng]
-    if {$ng % $parts != 0} {
-        error "$instance has $ng fingers, which do not split into $parts parts"
-    }
-    set nf [expr {$ng / $parts}]
-    set w [expr {round(double([dict get $values w]) / $ng * 200.0) / 200.0}]
-    return [list $w [dict get $values l] $nf]
-}
-
-proc param {instance key} {
-    return [dict get $::netlist $instance $key]
-}
-
-# Row of the halves of two matched devices, each half ng/2 fingers, from x
-# to the right
-proc pair_row {type x y halves} {
-    set previous {}
-    foreach {name instance} $halves {
-        set sz [size $instance 2]
-        if {$previous ne ""} {
-            set x [right_of $previous $type {*}$sz]
-        }
-        device $name $type {*}$sz $x $y
-        set previous $name
-    }
-}
+read_sizes [file join $root build csa.spice]
 
 # Row of the eleven M2 slices with the two halves of M2R at the centre
 # slice, so that the mirror ratio holds against gradients
@@ -259,6 +77,18 @@ foreach {name side} {M1_dl -1 M1_dr 1} {
     select clear
     vwire metal1 $xd [expr {[get M1 y] + [get M1 bar]}] [expr {$ringtop + 0.05}] 0.2
     hwire metal2 [expr {$xd - 0.25}] [expr {$xd + 0.25}] [expr {[get M1 y] + [get M1 bar]}] 0.29
+}
+
+# Cascode of M1 in the row above it, centred on it, so that its fingers
+# stand over M1's at the same pitch; its ring joins M1's on Metal1
+set yC [expr {$yN + 13.5}]
+device M1C nmos {*}[size XM1C] 40.0 $yC
+if {[get M1C nf] != $nf1 || [get M1C pitch] != [get M1 pitch]} {
+    error "M1C needs M1's finger count and pitch"
+}
+foreach side {-1 1} {
+    set xr [expr {40.0 + $side * ([get M1C rx] - 0.08)}]
+    vwire metal1 $xr [expr {[get M1 y] + [get M1 ry] - 0.3}] [expr {$yC - [get M1C ry] + 0.3}] 0.3
 }
 
 # Cascode, sink and its reference between the two halves of M5
@@ -326,8 +156,8 @@ foreach name {MLBN MLFN} {
 }
 
 
-# Row N straps. M1: the dummy fingers at the ends have both sides on one
-# net, vss at the left and fold at the right, so they are shorted
+# Row N straps. M1: drains on d1 above, sources on vss below; the outer
+# sides of the dummy fingers join the vss band, so they are shorted
 set m1band [expr {[get M1 half] - 0.2}]
 band M1 0.8 $m1band [strips M1 1]
 band M1 -$m1band -0.8 [strips M1 0]
@@ -336,6 +166,10 @@ foreach x [list [expr {[strip M1 0] - [get M1 pitch]}] [expr {[strip M1 $nf1] + 
 }
 ring_tie M1 left [expr {[get M1 y] - 0.5 * ($m1band + 0.8)}]
 ring_tie M1 right [expr {[get M1 y] - 0.5 * ($m1band + 0.8)}]
+
+# M1C: sources on d1 below, drains on fold above
+band M1C 0.8 $m1band [strips M1C 1]
+band M1C -$m1band -0.8 [strips M1C 0]
 
 # M4 source runs on into the M5 drains; M5R drain on its own band
 band M4 -4.5 -1.0 [strips M4 1]
@@ -394,10 +228,6 @@ ring_tie MLFP right [expr {$yN + 0.85}]
 pin ibn metal2 [get MLBPC x] [bar_y MLBPC top]
 
 # Guard rings of row N joined on Metal1
-proc ring_bridge {left right y} {
-    rect metal1 [expr {[get $left x] + [get $left rx] - 0.1}] [expr {$y - 0.25}] \
-        [expr {[get $right x] - [get $right rx] + 0.1}] [expr {$y + 0.25}]
-}
 set chain {M1 M4 M5_a M5R M5_b MBN_a MFN_a MFN_b MBN_b MFBN MLBP MLBPC MLFP}
 foreach left [lrange $chain 0 end-1] right [lrange $chain 1 end] {
     ring_bridge $left $right $yN
@@ -441,27 +271,15 @@ pin lgp metal3 [expr {0.5 * ([get MLBN x] + [get MLFN x])}] $ylgp
 pin vfb metal2 [get Mf x] [bar_y Mf top]
 
 
-# Passives: the kit's MIM and rppd generators, centred at x y
-proc passive {name kind x y args} {
-    box values 0 0 0 0
-    magic::gencell sg13g2::$kind $name {*}$args doports 0
-    select cell $name
-    lassign [box values] x1 y1 x2 y2
-    move to [um [expr {$x - ($x2 - $x1) / 2.0}]] [um [expr {$y - ($y2 - $y1) / 2.0}]]
-    select clear
-}
-
 # Cf under M1, so that in runs straight down from M1's gate bar to the
 # bottom plate, and Ccomp beside it, whose top plate shares csa_out
 passive Cf cap_cmim 40.0 27.5 w [param XCf w] l [param XCf l]
 passive Ccomp cap_cmim 62.0 28.0 w [param XCcomp w] l [param XCcomp l]
-set cbn 0
-foreach y {20.0 -11.0} {
-    foreach x {90.0 121.0 152.0} {
-        incr cbn
-        passive CBN$cbn cap_cmim $x $y w [param XCBN$cbn w] l [param XCBN$cbn l]
-    }
-}
+
+# CBN, the booster's MOS capacitor: gate on g3, sources, drains and well
+# on vdd
+set yCBN [expr {62.0 - 38.49}]
+device CBN pmos {*}[size XCBN] 100.0 $yCBN
 
 # Booster load degeneration, vdd at the bottom terminal
 passive RSBN rppd 178.0 62.0 w [param XRSBN w] l [param XRSBN l] bar 0
@@ -520,28 +338,14 @@ foreach x {35.5 38.5 41.5 44.5} {
     }
 }
 
-# CBN plates joined: bottom plates (g3) on Metal5, top plates (vdd) on
-# TopMetal1
-foreach y {20.0 -11.0} {
-    foreach x {105.5 136.5} {
-        rect metal5 [expr {$x - 1.0}] [expr {$y - 5.0}] [expr {$x + 1.0}] [expr {$y + 5.0}]
-        rect metal6 [expr {$x - 2.0}] [expr {$y - 4.0}] [expr {$x + 2.0}] [expr {$y + 4.0}]
-    }
-}
-foreach x {90.0 121.0 152.0} {
-    rect metal5 [expr {$x - 5.0}] 3.0 [expr {$x + 5.0}] 6.0
-    rect metal6 [expr {$x - 4.0}] 2.5 [expr {$x + 4.0}] 6.5
-}
-rect metal5 89.0 34.5 91.0 36.6
-stack 4 5 90.0 36.0
+# CBN: every strip and the ring on one vdd band, run on to the resistors'
+# vdd terminals
+band CBN -1.2 1.2 [strips CBN 0]
+band CBN -1.2 1.2 [strips CBN 1]
+ring_tie CBN left $yCBN
+ring_tie CBN right $yCBN
+hwire metal3 [expr {[get CBN x] + [get CBN rx]}] 178.0 $yCBN 0.6
 
-
-# Metal4 vertical with a via3 at each end that lands on Metal3
-proc drop {x y1 y2 {width 0.42}} {
-    vwire metal4 $x [expr {min($y1, $y2) - 0.21}] [expr {max($y1, $y2) + 0.21}] $width
-    stack 3 4 $x $y1
-    stack 3 4 $x $y2
-}
 
 # Track heights: Metal3 in the channel between rows P2 and N, and between
 # rows P1 and P2
@@ -554,8 +358,19 @@ proc at {net} {
     return [dict get $::tracks $net]
 }
 
-# fold: M1 drains, M3 source and bulk, M2 drains, on five verticals
-set yfoldN [expr {[get M1 y] + 0.5 * ($m1band + 0.8)}]
+# d1: M1 drains up to M1C sources
+set yd1N [expr {[get M1 y] + 0.5 * ($m1band + 0.8)}]
+set yd1C [expr {$yC - 0.5 * ($m1band + 0.8)}]
+foreach x {35.0 37.5 40.0 42.5 45.0} {
+    vwire metal4 $x $yd1N $yd1C 1.0
+    foreach y [list $yd1N $yd1C] {
+        rect via3 [expr {$x - 0.4}] [expr {$y - 0.21}] [expr {$x + 0.4}] [expr {$y + 0.21}]
+    }
+}
+pin d1 metal3 [get M1 x] $yd1N
+
+# fold: M1C drains, M3 source and bulk, M2 drains, on five verticals
+set yfoldN [expr {$yC + 0.5 * ($m1band + 0.8)}]
 set yfoldP2 [expr {$yP2 + 2.75}]
 set yfoldP1 [expr {$yP1 - 2.2}]
 foreach x {35.0 37.5 40.0 42.5 45.0} {
@@ -583,7 +398,8 @@ pin csa_out metal3 [get M4 x] $youtN
 gate M3 bottom 63.3 4
 drop 63.3 [bar_y M3 bottom] [at g3]
 drop 72.0 [expr {$yP2 - 2.65}] [at g3]
-vwire metal4 90.0 36.0 [at g3] 0.42
+gate CBN top 90.0 4
+vwire metal4 90.0 [bar_y CBN top] [at g3] 0.42
 stack 3 4 90.0 [at g3]
 foreach x {124.725 141.405} {
     drop $x [expr {$yN + 0.36}] [at g3]
@@ -642,15 +458,13 @@ foreach {x net} {178.0 sbn 193.0 sfn} {
 track sbn 80.0 178.0
 track sfn 102.0 193.0
 
-# vdd: trunk at the right edge to the resistors and the CBN top plates
+# vdd: trunk at the right edge to the resistors and CBN
 set xvdd 240.0
 rect metal3 $m2right [expr {$yP1 + 1.0}] [expr {$xvdd + 0.5}] [expr {$yP1 + 3.4}]
 hwire metal3 178.0 [expr {$xvdd + 0.3}] [expr {62.0 - 38.49}] 0.6
-vwire metal4 $xvdd -12.0 [expr {$yP1 + 2.2}] 1.0
+vwire metal4 $xvdd [expr {62.0 - 38.49 - 0.5}] [expr {$yP1 + 2.2}] 1.0
 stack 3 4 $xvdd [expr {$yP1 + 2.2}]
 stack 3 4 $xvdd [expr {62.0 - 38.49}]
-hwire metal6 160.0 [expr {$xvdd + 0.82}] -11.0 2.0
-stack 4 6 $xvdd -11.0
 
 # Metal5 strap over the vdd band of row P1, tied to it at every slice,
 # because the band alone drops millivolts of Vsg along the 1.1 mA row
@@ -659,6 +473,9 @@ foreach name $m2 {
     stack 3 5 [get $name x] [expr {$yP1 + 2.2}]
 }
 stack 3 5 $xvdd [expr {$yP1 + 2.2}]
+
+# vc1 on M1C's gate bar
+pin vc1 metal2 [get M1C x] [bar_y M1C top]
 
 # Inner nets that the benches probe
 pin src4 metal3 [get M5_a x] [expr {$yN + 2.3}]

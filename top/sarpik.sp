@@ -6,13 +6,13 @@
 XCtest cal in cap_cmim w=11.5u l=11.5u
 
 * signal path
-Xcsa vdd vss in csa_out vfb ib_csa_n pa pgr pg na ngr ng5 vxf vyf lgp csa
+Xcsa vdd vss in csa_out vfb ib_csa_n pa pgr pg na ngr ng5 vxf vyf lgp vc1 csa
 Xpz csa_out pzo vfb vss pz
 Xshaper vdd vss pzo bl out ib_sh shaper
 
 * CSA references and filters, baseline, feedback gate and bias tree
-Xcsa_ref vdd vss ib_csa_n ib_csa_p pa pgr pg na ngr ng5 vxf vyf lgp csa_ref
-Xbaseline vdd vss bl vfb ib_bl baseline
+Xcsa_ref vdd vss ib_csa_n ib_csa_p pa pgr pg na ngr ng5 vxf vyf lgp vc1 csa_ref
+Xbaseline vdd vss bl vfb ib_bl vc1 baseline
 Xbias vdd vss ibias ib_csa_n ib_csa_p ib_sh ib_bl bias
 
 * wire loads between blocks
@@ -35,5 +35,6 @@ Xwire_ng5 ng5 vss cparasitic C=10f
 Xwire_vxf vxf vss cparasitic C=10f
 Xwire_vyf vyf vss cparasitic C=10f
 Xwire_lgp lgp vss cparasitic C=10f
+Xwire_vc1 vc1 vss cparasitic C=15f
 
 .ends sarpik
