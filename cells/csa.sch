@@ -202,7 +202,7 @@ C {lab_pin.sym} 120 1370 0 1 {name=l117 sig_type=std_logic lab=fold}
 C {lab_pin.sym} 120 1430 0 1 {name=l118 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 80 1400 0 0 {name=l119 sig_type=std_logic lab=vc1}
 C {lab_pin.sym} 120 1400 0 1 {name=l120 sig_type=std_logic lab=vss}
-T {cascode of M1, its fingers and pitch: fold no longer reaches M1's drain, and gm into Cdb(M1) + Cgs puts d1 near 5 GHz} 160 1440 0 0 0.2 0.2 {}
+T {cascode of M1, its fingers and pitch: fold no longer reaches M1's drain, and gm into Cdb(M1) + Cgs puts the pole at d1 near 10 GHz} 160 1440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 1400 0 0 {name=CBN w=320u l=2u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 1370 0 1 {name=l121 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 540 1430 0 1 {name=l122 sig_type=std_logic lab=vdd}

@@ -182,7 +182,7 @@ C {lab_pin.sym} 120 3450 0 1 {name=lvc1 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 120 3510 0 1 {name=lvc2 sig_type=std_logic lab=vc1t}
 C {lab_pin.sym} 80 3480 0 0 {name=lvc3 sig_type=std_logic lab=pgr}
 C {lab_pin.sym} 120 3480 0 1 {name=lvc4 sig_type=std_logic lab=vdd}
-T {10 uA source, copy of M2R; no cascode, because vc1t leaves it only 0.23 V at slow} 160 3520 0 0 0.2 0.2 {}
+T {10 uA source, copy of M2R; no cascode, because vc1t leaves it only 0.2 V at slow} 160 3520 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 3480 0 0 {name=MC1R w=1.75u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 3450 0 1 {name=lvc5 sig_type=std_logic lab=vc1t}
 C {lab_pin.sym} 540 3510 0 1 {name=lvc6 sig_type=std_logic lab=nc1}
@@ -192,7 +192,7 @@ T {diode at the density of M1C, 1/100 of it, with its source at d1's level so th
 C {sg13g2_pr/rppd.sym} 940 3480 0 0 {name=RC1 w=1u l=92u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 940 3450 0 1 {name=lvc9 sig_type=std_logic lab=nc1}
 C {lab_pin.sym} 940 3510 0 1 {name=lvc10 sig_type=std_logic lab=vss}
-T {24 kOhm at 10 uA: d1 sits 0.22 to 0.26 V over vss, 57 mV or more over Vdsat of M1, which peaks at fast} 1000 3520 0 0 0.2 0.2 {}
+T {24 kOhm at 10 uA: d1 sits 0.27 to 0.30 V over vss, 100 mV or more over Vdsat of M1, which peaks at fast} 1000 3520 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1360 3480 0 0 {name=RC1F w=0.5u l=500u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1360 3450 0 1 {name=lvc11 sig_type=std_logic lab=vc1t}
 C {lab_pin.sym} 1360 3510 0 1 {name=lvc12 sig_type=std_logic lab=vc1}
