@@ -35,7 +35,7 @@ build/model/%.osdi: model/%.va
 # Drawn CSA core; Magic writes rppd without EXTBlock, so extblock.py adds it
 layout: build/layout/csa.gds
 
-build/layout/csa.gds: layout/csa.tcl layout/extblock.py build/csa.spice
+build/layout/csa.gds: layout/csa.tcl layout/draw.tcl layout/extblock.py build/csa.spice
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/csa.tcl < /dev/null > build/layout/magic.log 2>&1
 	@! grep -i 'error' build/layout/magic.log || { rm -f $@; exit 1; }

@@ -82,7 +82,7 @@ dict for {name margin} $margins {
     puts [format "%s_margin_mv = %.1f" $name $margin]
 }
 set least {}
-foreach name {m1 m2 m3 m4 m5} {
+foreach name {m1 m1c m2 m3 m4 m5} {
     if {![dict exists $margins $name]} {
         error "device list has no $name"
     }
