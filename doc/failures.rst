@@ -334,6 +334,50 @@ M2 short of saturation with low-resistance passives
    at slow from 0.50 to 0.74 %, because the fold node sits 10 mV lower. Not
    fixed.
 
+M2 held by the drain of M2R
+   The entry above was mended by taking Vx from pa, the drain of M2R, through
+   RXF, in place of 10 uA through RX. MPC holds M2R just over saturation with
+   a Vsg that follows the PMOS process and the temperature, so the fold node
+   gives M2 the source-drain voltage of M2R at every resistor corner. M2
+   keeps 23.3 mV at ``ss_bcs`` and the least margin of M1 to M5 over the
+   crossings is 22.4 mV (M4 at ``ff_wcs``), on the schematic.
+
+Fast supply path uncovered by the cascode over M1
+   With M1C over M1 the gain from vdd to out - bl at fast went from -23.8 to
+   -12.5 dB (psrr bench, extracted core), while typical, slow and slow_hot
+   improved to about -26 dB. At fast MFN sits about 200 mV in triode, so the
+   fold node follows vdd by only 0.4 and M2's gds turns the rest into
+   current. Before the cascode M1's gds saw the same fold node and cancelled
+   part of it. A larger Vx drop at fast pulls MFBN into triode at typical
+   and slow.
+
+Reference noise into d1
+   A 290 kHz filter on vc1 let the noise of MRV and of the pgr line reach
+   d1, where M1's gds (1.27 mS at 0.28 V of Vds) turns it into input noise,
+   and the ENC at fast rose from 495 to 538 e-. RC1F of 1.5 MOhm and CC1F
+   in short fingers bring it to 510 to 513 e-. CC1F's gate current then
+   pulls vc1 down by 11 mV at fast.
+
+PMOS CBN in accumulation
+   A PMOS with its gate on vdd over a well at g3 stays in depletion because
+   of its p+ gate and gives 0.32 pF per 100 um2 against 1.0 to 1.2 in
+   inversion. CBN is a PMOS in inversion, gate on g3, source, drain and well
+   on vdd.
+
+d1 too low from 20 kOhm
+   Setting d1 at 0.2 V from 20 kOhm at 10 uA would have left M1 22 mV at
+   fast, where its Vdsat peaks (0.158 V, hot). With 24 kOhm, and the single
+   narrow finger of MC1R having more Vgs than M1C, d1 sits at 0.27 to
+   0.30 V.
+
+Cascode gain below the estimate
+   At 0.28 V of Vds M1 has twice the gds (1.27 mS) and 40 mV more Vgs than
+   at 0.98 V, so the cascode at L = 0.13 um gains about 20 dB, not 28. M1C
+   at L = 0.3 um takes the CSA's own supply path at slow_hot from -29.3 to
+   -33.4 dB but cannot share M1's finger pitch, so it was not kept. The
+   higher rest of csa_out also takes room under the fold node: the INL up
+   to 150 fC at slow rises from 0.51 to 0.95 %, which no row holds at slow.
+
 Bias tree
 ---------
 
@@ -368,6 +412,12 @@ bl 1.7 to 4.3 mV below the CSA's input
 
 Benches
 -------
+
+Stale figures from side-by-side sims
+   Two ``signoff sim`` runs of ``signoff/sarpik.toml`` started side by side
+   without their own ``--out`` folders (op beside csa_gain) printed the
+   first release's operating point. Run alone, op printed the new one. Every
+   sim now gets its own folder.
 
 Delivered charge off by up to 1.7 %
    The first channel bench integrated the current of the test source over
