@@ -143,22 +143,22 @@ C {sg13g2_pr/cap_cmim.sym} 3200 400 0 0 {name=CSH model=cap_cmim w=42.47u l=42.4
 C {lab_pin.sym} 3200 370 0 0 {name=l85 sig_type=std_logic lab=out}
 C {lab_pin.sym} 3200 430 0 0 {name=l86 sig_type=std_logic lab=vg}
 T {Csh 2.71 pF: Rsh Csh = C0 R0} 3290 380 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 3200 600 0 0 {name=CO1 model=cap_cmim w=63.2u l=63.2u m=1 spiceprefix=X}
-C {lab_pin.sym} 3200 570 0 0 {name=l87 sig_type=std_logic lab=out}
-C {lab_pin.sym} 3200 630 0 0 {name=l88 sig_type=std_logic lab=vss}
-T {quarter of Cout 24 pF, which sets the OTA's wideband noise near kT/Cout; four plates keep each under the MIM area limit} 3290 580 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 3200 800 0 0 {name=CO2 model=cap_cmim w=63.2u l=63.2u m=1 spiceprefix=X}
-C {lab_pin.sym} 3200 770 0 0 {name=l89 sig_type=std_logic lab=out}
-C {lab_pin.sym} 3200 830 0 0 {name=l90 sig_type=std_logic lab=vss}
-T {quarter of Cout} 3290 780 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 3200 1000 0 0 {name=CO3 model=cap_cmim w=63.2u l=63.2u m=1 spiceprefix=X}
-C {lab_pin.sym} 3200 970 0 0 {name=l107 sig_type=std_logic lab=out}
-C {lab_pin.sym} 3200 1030 0 0 {name=l108 sig_type=std_logic lab=vss}
-T {quarter of Cout} 3290 980 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 3200 1200 0 0 {name=CO4 model=cap_cmim w=63.2u l=63.2u m=1 spiceprefix=X}
-C {lab_pin.sym} 3200 1170 0 0 {name=l109 sig_type=std_logic lab=out}
-C {lab_pin.sym} 3200 1230 0 0 {name=l110 sig_type=std_logic lab=vss}
-T {quarter of Cout} 3290 1180 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 600 0 0 {name=MCA l=2u w=1920u ng=192 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3220 570 0 0 {name=l87 sig_type=std_logic lab=out}
+C {lab_pin.sym} 3180 600 0 0 {name=l88 sig_type=std_logic lab=vq}
+C {lab_pin.sym} 3220 630 0 0 {name=l89 sig_type=std_logic lab=out}
+C {lab_pin.sym} 3220 600 0 0 {name=l90 sig_type=std_logic lab=vss}
+T {out plate of Cout, 48 pF of channel under vq. The output devices' noise enters at out, so only capacitance there limits its band. vq - out stays 0.19 V over Vth at slow, and 2 um fingers keep the channel resistance near 1 Ohm} 3290 580 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 800 0 0 {name=MCB l=2u w=1920u ng=192 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3220 770 0 0 {name=l107 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3180 800 0 0 {name=l108 sig_type=std_logic lab=vq}
+C {lab_pin.sym} 3220 830 0 0 {name=l109 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3220 800 0 0 {name=l110 sig_type=std_logic lab=vss}
+T {ground plate of Cout, equal to MCA, so the pair in series gives about 24 pF from out to vss} 3290 780 0 0 0.25 0.25 {}
+C {sg13g2_pr/rhigh.sym} 3200 1000 0 0 {name=RQ w=0.5u l=7.4u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3200 970 0 0 {name=l111 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3200 1030 0 0 {name=l112 sig_type=std_logic lab=vq}
+T {20 kOhm holds vq within 40 mV of vdd at typical and 150 mV at fast against the gate leakage of MCA and MCB. Supply ripple reaches vq only below 80 kHz} 3290 980 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cpara.sym} 4000 0 0 0 {name=CW1 model=cparasitic C=15f spiceprefix=X}
 C {lab_pin.sym} 4000 -30 0 0 {name=l91 sig_type=std_logic lab=vg}
 C {lab_pin.sym} 4000 30 0 0 {name=l92 sig_type=std_logic lab=vss}
