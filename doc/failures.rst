@@ -156,6 +156,21 @@ Output sink in triode at rest
    Vgs(M7), 0.17 V at fast. An MNC of 3 um clears M8 but doubles the INL at
    fast and leaves M7C 120 mV in triode, so Vcn was kept.
 
+Output noise not reached by a pole inside the OTA
+   With Cout's 24 pF of MIM gone, an output mirror of 1:4 with 3 pF of MIM at
+   out gave an ENC of 610 e- at typical, and 20 pF of PMOS capacitance on
+   the mirror gates ga and gb with 3 pF at out about 728 e- (scratch decks,
+   extracted core). The output devices M5 to M8 inject their noise at out
+   itself, so only capacitance on out limits its band. Cout is now about
+   24 pF of thin-oxide MOS capacitance, MCA and MCB of 48 pF each in series
+   from out to vss, and the ENC is 464 e- at typical.
+
+Gate current on the floating node of the series capacitors
+   With vq held from vdd by 98 kOhm of rhigh, 1.2 uA of gate current from
+   MCA and MCB pulled vq 117 mV under vdd at typical. RQ is about 20 kOhm,
+   which leaves 37 mV at typical and 150 mV at fast, with vq still
+   following vdd only below about 80 kHz.
+
 CSA
 ---
 

@@ -12,29 +12,40 @@ a DC baseline by about 1 mV/fC.
 
 The CSA's cascodes are regulated. Each booster is a common-source stage whose
 source sits on the low-impedance node of a flipped voltage follower, and the
-follower's matched input device sits on a reference (Vx near vdd - 0.2 V,
-and Vy, 0.17 to 0.27 V over the corners, taken from an NMOS diode less a
-supply term so that it follows the transistors and not the resistors). The cascode sources therefore settle at the references
-without any follower in the signal path, and csa_out can rise the 0.2 V of a
-100 fC pulse above its rest level (0.52 V at the slow corner) with the low
-supply. The baseline block makes the shaper's reference bl
-from a replica of one finger of the input transistor at its current density
-and drain voltage, so the pole-zero MOS and the feedback MOS see the same
-terminal voltages at every corner. A diode-connected replica of the feedback
-MOS drives the gates of both.
+follower's matched input device sits on a reference. Vx is taken from the
+drain of the folding source's mirror reference M2R, so that M2 keeps the
+source-drain voltage of M2R at every process, temperature and resistor
+corner, and Vy (0.17 to 0.27 V over the corners) from an NMOS diode less a
+supply term, so that it follows the transistors and not the resistors. The
+cascode sources therefore settle at the references without any follower in
+the signal path, and csa_out can rise the 0.2 V of a 100 fC pulse above its
+rest level with the low supply. The input transistor M1 works under a
+cascode M1C whose gate vc1 is a ground-referenced, filtered diode stack in
+csa_ref. M1's drain d1 then sits near 0.28 V whatever the supply does,
+so the folding node, which follows vdd, no longer reaches the input through
+M1's output conductance.
+
+The baseline block makes the shaper's reference bl from a replica of one
+finger of the input transistor, under its own cascode on vc1, at M1's
+current density and terminal voltages, so the pole-zero MOS and the feedback
+MOS see the same terminal voltages at every corner. A diode-connected
+replica of the feedback MOS drives the gates of both. Only the capacitors
+that set a gain or a time constant are MIM (Cf, C0, Csh, Ctest and Ccomp);
+every filter on a reference or gate line is a MOS capacitor, so that a chip
+can hold many channels under the kit's recommended MIM total.
 
 ```
  cal --||-- Ctest 200 fF
             |
- strip 5 pF +-- in --[ csa (drawn): M1..M5, boosters, Cf 0.5 pF, Mf, Ccomp ]-- csa_out
-                    [ csa_ref: reference currents, Vx, Vy, gate filters ]
+ strip 5 pF +-- in --[ csa (drawn): M1, M1C, M2..M5, boosters, Cf 0.5 pF, Mf, Ccomp ]-- csa_out
+                    [ csa_ref: reference currents, Vx, Vy, vc1, gate filters ]
                                                                              |
                  +------------[ pz: C0 8 x 0.5 pF || Rpz = 8 x Mf ]-----------+
                  |
-                pzo --[ shaper: R0 -> OTA(-), Rsh || Csh, Cout 24 pF ]-- out
+                pzo --[ shaper: R0 -> OTA(-), Rsh || Csh, band-limited output ]-- out
                                        OTA(+) = bl
- [ baseline: M1 finger replica, follower, Mf replica ] -- bl (shaper OTA(+), port bl)
-                                                       -- vfb (gates of Mf and Rpz)
+ [ baseline: M1 finger replica under its cascode, follower, Mf replica ] -- bl (shaper OTA(+), port bl)
+                                                                         -- vfb (gates of Mf and Rpz)
  ibias 10 uA --[ bias: mirror tree ]-- 10 uA lines to csa, shaper, baseline
 ```
 
