@@ -1,5 +1,7 @@
 # Noise budget by block and device
 
+source [file join [file dirname [info script]] records.tcl]
+
 namespace eval noisebudget {
     variable prefix onoise_total_
 }
@@ -10,12 +12,7 @@ namespace eval noisebudget {
 # entries are skipped.
 proc noisebudget::read {path} {
     variable prefix
-    if {![file exists $path]} {
-        error "noise totals file $path does not exist"
-    }
-    set channel [open $path r]
-    set text [::read $channel]
-    close $channel
+    set text [records::text $path "noise totals file"]
 
     set total {}
     set entries {}
