@@ -308,25 +308,31 @@ C {lab_pin.sym} 2160 900 0 0 {name=l88 sig_type=std_logic lab=vgr}
 C {lab_pin.sym} 2200 930 2 0 {name=l89 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2200 900 2 0 {name=l90 sig_type=std_logic lab=vss}
 T {7 um at 40 uA, M1's current density, drain at vx} 2290 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2700 900 0 0 {name=CC
-model=cap_cmim
-w=57.7u
-l=57.7u
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 900 0 0 {name=CC
+l=2u
+w=240u
+ng=16
 m=1
+model=sg13_lv_nmos
 spiceprefix=X
 }
-C {sg13g2_pr/cap_cmim.sym} 2700 1010 0 0 {name=CCB
-model=cap_cmim
-w=57.7u
-l=57.7u
+C {lab_pin.sym} 2720 870 2 0 {name=lCCd sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2680 900 0 0 {name=lCCg sig_type=std_logic lab=vg}
+C {lab_pin.sym} 2720 930 2 0 {name=lCCs sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2720 900 2 0 {name=lCCb sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 1010 0 0 {name=CCB
+l=2u
+w=240u
+ng=16
 m=1
+model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 2700 980 0 1 {name=lCCB1 sig_type=std_logic lab=vg}
-C {lab_pin.sym} 2700 1040 0 1 {name=lCCB2 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2700 870 3 0 {name=l91 sig_type=std_logic lab=vg}
-C {lab_pin.sym} 2700 930 1 0 {name=l92 sig_type=std_logic lab=vss}
-T {10 pF in two plates, dominant pole: replica loop 70 deg at 8 MHz} 2810 840 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2720 980 2 0 {name=lCCBd sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2680 1010 0 0 {name=lCCBg sig_type=std_logic lab=vg}
+C {lab_pin.sym} 2720 1040 2 0 {name=lCCBs sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2720 1010 2 0 {name=lCCBb sig_type=std_logic lab=vss}
+T {10 pF in two NMOS gates of 5.0 to 5.3 pF, in inversion at vg of 0.33 to 0.55 V; dominant pole: replica loop 70 deg at 8 MHz} 2810 840 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 1160 0 0 {name=MA1
 l=2u
 w=8u
@@ -391,16 +397,19 @@ m=1
 C {lab_pin.sym} 2180 1130 3 0 {name=l109 sig_type=std_logic lab=vg}
 C {lab_pin.sym} 2180 1190 1 0 {name=l110 sig_type=std_logic lab=vgf}
 T {100 kOhm, filter corner near 300 kHz} 2290 1100 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2700 1160 0 0 {name=CF
-model=cap_cmim
-w=57.7u
-l=57.7u
+C {sg13g2_pr/sg13_lv_pmos.sym} 2700 1160 0 0 {name=CF
+l=2u
+w=270u
+ng=18
 m=1
+model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 2700 1130 3 0 {name=l111 sig_type=std_logic lab=vgf}
-C {lab_pin.sym} 2700 1190 1 0 {name=l112 sig_type=std_logic lab=vss}
-T {5 pF filter capacitor} 2810 1100 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2720 1130 2 0 {name=lCFd sig_type=std_logic lab=vgf}
+C {lab_pin.sym} 2680 1160 0 0 {name=lCFg sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2720 1190 2 0 {name=lCFs sig_type=std_logic lab=vgf}
+C {lab_pin.sym} 2720 1160 2 0 {name=lCFb sig_type=std_logic lab=vgf}
+T {5 pF PMOS, gate on vss and source, drain and well on vgf, 4.9 to 5.8 pF in inversion; its 1.3 nA of gate current at fast, a third of an NMOS gate, drops 0.1 mV on RF} 2810 1100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 1420 0 0 {name=MB1
 l=2u
 w=4u
@@ -453,25 +462,31 @@ C {lab_pin.sym} 1640 1420 0 0 {name=l126 sig_type=std_logic lab=nmb}
 C {lab_pin.sym} 1680 1390 2 0 {name=l127 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1680 1420 2 0 {name=l128 sig_type=std_logic lab=vdd}
 T {matches MB3} 1770 1360 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2180 1420 0 0 {name=CL
-model=cap_cmim
-w=57.7u
-l=57.7u
+C {sg13g2_pr/sg13_lv_nmos.sym} 2180 1420 0 0 {name=CL
+l=0.5u
+w=960u
+ng=64
 m=1
+model=sg13_lv_nmos
 spiceprefix=X
 }
-C {sg13g2_pr/cap_cmim.sym} 2180 1530 0 0 {name=CLB
-model=cap_cmim
-w=57.7u
-l=57.7u
+C {lab_pin.sym} 2200 1390 2 0 {name=lCLd sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2160 1420 0 0 {name=lCLg sig_type=std_logic lab=bl}
+C {lab_pin.sym} 2200 1450 2 0 {name=lCLs sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2200 1420 2 0 {name=lCLb sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2180 1530 0 0 {name=CLB
+l=0.5u
+w=960u
+ng=64
 m=1
+model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 2180 1500 0 1 {name=lCLB1 sig_type=std_logic lab=bl}
-C {lab_pin.sym} 2180 1560 0 1 {name=lCLB2 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2180 1390 3 0 {name=l129 sig_type=std_logic lab=bl}
-C {lab_pin.sym} 2180 1450 1 0 {name=l130 sig_type=std_logic lab=vss}
-T {10 pF in two plates, follower dominant pole and noise limit} 2290 1360 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2200 1500 2 0 {name=lCLBd sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2160 1530 0 0 {name=lCLBg sig_type=std_logic lab=bl}
+C {lab_pin.sym} 2200 1560 2 0 {name=lCLBs sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2200 1530 2 0 {name=lCLBb sig_type=std_logic lab=vss}
+T {10 pF in two NMOS gates of 4.9 to 5.2 pF, follower dominant pole and noise limit. L of 0.5 um keeps the induced gate noise of the channel off bl, and 7.5 nA of gate current at fast moves bl by about 1 mV} 2290 1360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2700 1420 0 0 {name=MPD
 l=4u
 w=60u
@@ -745,16 +760,19 @@ C {lab_pin.sym} 600 2460 0 0 {name=l212 sig_type=std_logic lab=vfb}
 C {lab_pin.sym} 640 2490 2 0 {name=l213 sig_type=std_logic lab=bl}
 C {lab_pin.sym} 640 2460 2 0 {name=l214 sig_type=std_logic lab=vss}
 T {exactly the Mf device} 730 2400 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1140 2460 0 0 {name=CV
-model=cap_cmim
-w=25.8u
-l=25.8u
+C {sg13g2_pr/sg13_hv_pmos.sym} 1140 2460 0 0 {name=CV
+l=4u
+w=100u
+ng=5
 m=1
+model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1140 2430 3 0 {name=l215 sig_type=std_logic lab=vfb}
-C {lab_pin.sym} 1140 2490 1 0 {name=l216 sig_type=std_logic lab=vss}
-T {1 pF, filters vfb, 1.6 us with the replica diodes} 1250 2400 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1160 2430 2 0 {name=lCVs sig_type=std_logic lab=vfb}
+C {lab_pin.sym} 1120 2460 0 0 {name=lCVg sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1160 2490 2 0 {name=lCVd sig_type=std_logic lab=vfb}
+C {lab_pin.sym} 1160 2460 2 0 {name=lCVb sig_type=std_logic lab=vfb}
+T {1 pF, filters vfb, 1.6 us with the replica diodes: thick-oxide PMOS with the gate on vss and source, drain and well on vfb, 0.77 to 1.41 pF over the corners; a thin gate would leak as much as the replica diodes carry} 1250 2400 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1660 2460 0 0 {name=CW_vg
 model=cparasitic
 C=10f
@@ -891,8 +909,8 @@ T {wire estimate: short local net} 2240 3020 0 0 0.2 0.2 {}
 T {wire estimate: Vx copy} 2760 3020 0 0 0.2 0.2 {}
 T {wire estimate: short local net} 160 3280 0 0 0.2 0.2 {}
 T {wire estimate: I_rep feed to the Mf replicas} 680 3280 0 0 0.2 0.2 {}
-T {second 5 pF plate of CC} 2760 1050 0 0 0.2 0.2 {}
-T {second 5 pF plate of CL} 2240 1570 0 0 0.2 0.2 {}
+T {second 5 pF gate of CC} 2760 1050 0 0 0.2 0.2 {}
+T {second 5 pF gate of CL} 2240 1570 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/rppd.sym} 100 3560 0 0 {name=RNB
 w=0.5u

@@ -50,16 +50,19 @@ m=1
 C {lab_pin.sym} 1140 90 3 0 {name=l9 sig_type=std_logic lab=n0}
 C {lab_pin.sym} 1140 150 1 0 {name=l10 sig_type=std_logic lab=n0f}
 T {100 kOhm, filters the NMOS gate line} 1250 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1660 120 0 0 {name=CFN
-model=cap_cmim
-w=36.5u
-l=36.5u
+C {sg13g2_pr/sg13_lv_nmos.sym} 1660 120 0 0 {name=CFN
+l=2u
+w=110u
+ng=10
 m=1
+model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1660 90 3 0 {name=l11 sig_type=std_logic lab=n0f}
-C {lab_pin.sym} 1660 150 1 0 {name=l12 sig_type=std_logic lab=vss}
-T {2 pF, corner near 800 kHz} 1770 60 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1680 90 2 0 {name=lCFNd sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1640 120 0 0 {name=lCFNg sig_type=std_logic lab=n0f}
+C {lab_pin.sym} 1680 150 2 0 {name=lCFNs sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1680 120 2 0 {name=lCFNb sig_type=std_logic lab=vss}
+T {2 pF NMOS gate in inversion at 0.22 to 0.34 V, 1.8 to 2.0 pF, corner near 800 kHz} 1770 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2180 120 0 0 {name=MN1
 l=4u
 w=20u
@@ -137,16 +140,19 @@ m=1
 C {lab_pin.sym} 1660 350 3 0 {name=l33 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 1660 410 1 0 {name=l34 sig_type=std_logic lab=pbf}
 T {100 kOhm, filters the PMOS gate line} 1770 320 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2180 380 0 0 {name=CFP
-model=cap_cmim
-w=36.5u
-l=36.5u
+C {sg13g2_pr/sg13_lv_pmos.sym} 2180 380 0 0 {name=CFP
+l=2u
+w=100u
+ng=10
 m=1
+model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 2180 350 3 0 {name=l35 sig_type=std_logic lab=pbf}
-C {lab_pin.sym} 2180 410 1 0 {name=l36 sig_type=std_logic lab=vdd}
-T {2 pF to vdd, gate follows supply steps} 2290 320 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2200 350 2 0 {name=lCFPd sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2160 380 0 0 {name=lCFPg sig_type=std_logic lab=pbf}
+C {lab_pin.sym} 2200 410 2 0 {name=lCFPs sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2200 380 2 0 {name=lCFPb sig_type=std_logic lab=vdd}
+T {2 pF PMOS gate to vdd in inversion at 0.42 to 0.55 V, 2.0 to 2.1 pF, gate follows supply steps} 2290 320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2700 380 0 0 {name=MP1
 l=4u
 w=40u

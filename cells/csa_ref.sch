@@ -32,13 +32,17 @@ C {sg13g2_pr/rhigh.sym} 940 1400 0 0 {name=RFP w=0.5u l=500u model=rhigh body=vs
 C {lab_pin.sym} 940 1370 0 1 {name=l7 sig_type=std_logic lab=pgr}
 C {lab_pin.sym} 940 1430 0 1 {name=l8 sig_type=std_logic lab=pg}
 T {about 1.5 MOhm, with CFP and the gate of M2 a pole near 6 kHz; more slows start-up} 1000 1440 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1360 1400 0 0 {name=CFP model=cap_cmim w=57.7u l=57.7u m=1 spiceprefix=X}
-C {lab_pin.sym} 1360 1370 0 1 {name=l9 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1360 1430 0 1 {name=l10 sig_type=std_logic lab=pg}
-C {sg13g2_pr/cap_cmim.sym} 1360 1510 0 0 {name=CFPB model=cap_cmim w=57.7u l=57.7u m=1 spiceprefix=X}
-C {lab_pin.sym} 1360 1480 0 1 {name=l11 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1360 1540 0 1 {name=l12 sig_type=std_logic lab=pg}
-T {10 pF gate filter of M2, two 5 pF plates within the MIM area limit} 1420 1440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1360 1400 0 0 {name=CFP w=1400u l=2u ng=70 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1380 1370 0 1 {name=lCFPs sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1380 1430 0 1 {name=lCFPd sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1340 1400 0 0 {name=lCFPg sig_type=std_logic lab=pg}
+C {lab_pin.sym} 1380 1400 0 1 {name=lCFPb sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1360 1510 0 0 {name=CFPB w=1400u l=2u ng=70 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1380 1480 0 1 {name=lCFPBs sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1380 1540 0 1 {name=lCFPBd sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1340 1510 0 0 {name=lCFPBg sig_type=std_logic lab=pg}
+C {lab_pin.sym} 1380 1510 0 1 {name=lCFPBb sig_type=std_logic lab=vdd}
+T {10 pF gate filter of M2 to vdd: two thick-oxide PMOS with source, drain and well on vdd, in depletion at 0.37 to 0.52 V of Vsg, 4.6 to 5.3 pF each. Thick oxide draws no gate current through RFP, and L of 2 um keeps the channel noise off pg. More capacitance here lowers the supply rejection near 2.5 MHz} 1420 1440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2200 1400 0 0 {name=MNC w=10u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2220 1370 0 1 {name=l13 sig_type=std_logic lab=ibn}
 C {lab_pin.sym} 2220 1430 0 1 {name=l14 sig_type=std_logic lab=na}
@@ -53,13 +57,17 @@ C {sg13g2_pr/rhigh.sym} 520 1660 0 0 {name=RFN w=0.5u l=500u model=rhigh body=vs
 C {lab_pin.sym} 520 1630 0 1 {name=l19 sig_type=std_logic lab=ngr}
 C {lab_pin.sym} 520 1690 0 1 {name=l20 sig_type=std_logic lab=ng5}
 T {about 1.5 MOhm, gate filter near 10 kHz} 580 1700 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 940 1660 0 0 {name=CFN model=cap_cmim w=57.7u l=57.7u m=1 spiceprefix=X}
-C {lab_pin.sym} 940 1630 0 1 {name=l21 sig_type=std_logic lab=ng5}
-C {lab_pin.sym} 940 1690 0 1 {name=l22 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 940 1770 0 0 {name=CFNB model=cap_cmim w=57.7u l=57.7u m=1 spiceprefix=X}
-C {lab_pin.sym} 940 1740 0 1 {name=l23 sig_type=std_logic lab=ng5}
-C {lab_pin.sym} 940 1800 0 1 {name=l24 sig_type=std_logic lab=vss}
-T {10 pF gate filter of M5, two 5 pF plates} 1000 1700 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 940 1660 0 0 {name=CFN w=800u l=4u ng=40 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 960 1630 0 1 {name=lCFNs sig_type=std_logic lab=ng5}
+C {lab_pin.sym} 960 1690 0 1 {name=lCFNd sig_type=std_logic lab=ng5}
+C {lab_pin.sym} 920 1660 0 0 {name=lCFNg sig_type=std_logic lab=vss}
+C {lab_pin.sym} 960 1660 0 1 {name=lCFNb sig_type=std_logic lab=ng5}
+C {sg13g2_pr/sg13_hv_pmos.sym} 940 1770 0 0 {name=CFNB w=800u l=4u ng=40 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 960 1740 0 1 {name=lCFNBs sig_type=std_logic lab=ng5}
+C {lab_pin.sym} 960 1800 0 1 {name=lCFNBd sig_type=std_logic lab=ng5}
+C {lab_pin.sym} 920 1770 0 0 {name=lCFNBg sig_type=std_logic lab=vss}
+C {lab_pin.sym} 960 1770 0 1 {name=lCFNBb sig_type=std_logic lab=ng5}
+T {10 pF gate filter of M5: two thick-oxide PMOS, gate on vss and source, drain and well on ng5, 5.2 to 5.7 pF each in depletion; thin oxide would draw 1.3 nA at fast through RFN} 1000 1700 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1360 1660 0 0 {name=RX w=1u l=76.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1360 1630 0 1 {name=l25 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1360 1690 0 1 {name=l26 sig_type=std_logic lab=vx}
@@ -80,13 +88,17 @@ C {sg13g2_pr/rhigh.sym} 100 1920 0 0 {name=RXF w=0.5u l=170u model=rhigh body=vs
 C {lab_pin.sym} 100 1890 0 1 {name=l35 sig_type=std_logic lab=vx}
 C {lab_pin.sym} 100 1950 0 1 {name=l36 sig_type=std_logic lab=vxf}
 T {about 0.5 MOhm, filters the noise of Vx} 160 1960 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 520 1920 0 0 {name=CXF model=cap_cmim w=57.7u l=57.7u m=1 spiceprefix=X}
-C {lab_pin.sym} 520 1890 0 1 {name=l37 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 520 1950 0 1 {name=l38 sig_type=std_logic lab=vxf}
-C {sg13g2_pr/cap_cmim.sym} 520 2030 0 0 {name=CXFB model=cap_cmim w=57.7u l=57.7u m=1 spiceprefix=X}
-C {lab_pin.sym} 520 2000 0 1 {name=l39 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 520 2060 0 1 {name=l40 sig_type=std_logic lab=vxf}
-T {10 pF in two plates: Vx filtered near 30 kHz, well below the shaping band} 580 1960 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 520 1920 0 0 {name=CXF w=800u l=4u ng=40 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 540 1890 0 1 {name=lCXFs sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 540 1950 0 1 {name=lCXFd sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 500 1920 0 0 {name=lCXFg sig_type=std_logic lab=vxf}
+C {lab_pin.sym} 540 1920 0 1 {name=lCXFb sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 520 2030 0 0 {name=CXFB w=800u l=4u ng=40 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 540 2000 0 1 {name=lCXFBs sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 540 2060 0 1 {name=lCXFBd sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 500 2030 0 0 {name=lCXFBg sig_type=std_logic lab=vxf}
+C {lab_pin.sym} 540 2030 0 1 {name=lCXFBb sig_type=std_logic lab=vdd}
+T {10 pF to vdd, Vx filtered near 30 kHz: two thick-oxide PMOS with the gate on vxf, 5.4 to 5.7 pF each. At 0.2 V under vdd no device reaches inversion or accumulation, and this depletion capacitance varies least over the corners} 580 1960 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 940 1920 0 0 {name=MRY w=15u l=0.8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 960 1890 0 1 {name=l41 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 960 1950 0 1 {name=l42 sig_type=std_logic lab=py}
@@ -109,13 +121,17 @@ C {sg13g2_pr/rhigh.sym} 2200 1920 0 0 {name=RYF w=0.5u l=170u model=rhigh body=v
 C {lab_pin.sym} 2200 1890 0 1 {name=l51 sig_type=std_logic lab=vyt}
 C {lab_pin.sym} 2200 1950 0 1 {name=l52 sig_type=std_logic lab=vyf}
 T {about 0.5 MOhm, filters the noise of Vy} 2260 1960 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 100 2180 0 0 {name=CYF model=cap_cmim w=57.7u l=57.7u m=1 spiceprefix=X}
-C {lab_pin.sym} 100 2150 0 1 {name=l53 sig_type=std_logic lab=vyf}
-C {lab_pin.sym} 100 2210 0 1 {name=l54 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 100 2290 0 0 {name=CYFB model=cap_cmim w=57.7u l=57.7u m=1 spiceprefix=X}
-C {lab_pin.sym} 100 2260 0 1 {name=l55 sig_type=std_logic lab=vyf}
-C {lab_pin.sym} 100 2320 0 1 {name=l56 sig_type=std_logic lab=vss}
-T {10 pF filter of Vy, two 5 pF plates} 160 2220 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 2180 0 0 {name=CYF w=800u l=4u ng=40 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 2150 0 1 {name=lCYFs sig_type=std_logic lab=vyf}
+C {lab_pin.sym} 120 2210 0 1 {name=lCYFd sig_type=std_logic lab=vyf}
+C {lab_pin.sym} 80 2180 0 0 {name=lCYFg sig_type=std_logic lab=vss}
+C {lab_pin.sym} 120 2180 0 1 {name=lCYFb sig_type=std_logic lab=vyf}
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 2290 0 0 {name=CYFB w=800u l=4u ng=40 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 2260 0 1 {name=lCYFBs sig_type=std_logic lab=vyf}
+C {lab_pin.sym} 120 2320 0 1 {name=lCYFBd sig_type=std_logic lab=vyf}
+C {lab_pin.sym} 80 2290 0 0 {name=lCYFBg sig_type=std_logic lab=vss}
+C {lab_pin.sym} 120 2290 0 1 {name=lCYFBb sig_type=std_logic lab=vyf}
+T {10 pF filter of Vy: two thick-oxide PMOS, gate on vss and well on vyf, 5.3 to 5.7 pF each} 160 2220 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 520 2440 0 0 {name=RY1 w=0.5u l=118u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 520 2410 0 1 {name=l83 sig_type=std_logic lab=vy}
 C {lab_pin.sym} 520 2470 0 1 {name=l84 sig_type=std_logic lab=vyt}
