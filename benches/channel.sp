@@ -43,8 +43,14 @@ reset
 * 0.4 V level, are integrated as closely as the large ones, and let the step
 * grow between pulses
 option reltol=1e-5 trtol=1
-save v(calsrc) v(out) v(xchan.csa_out)
+save v(calsrc) v(out) v(xchan.csa_out) v(bl)
 tran 1n 890u 0 50n
+* stop unless the transient starts from the same working channel, because a
+* failed transient operating point falls back to a start from zero
+if abs(v(out)[0] - v(bl)[0]) > 0.02
+  echo "transient does not start from a working channel"
+  quit 1
+end
 set wr_singlescale
 set wr_vecnames
 wrdata channel.dat v(calsrc) v(out) v(xchan.csa_out)

@@ -34,6 +34,12 @@ wrdata enc_noise.dat onoise_spectrum
 * about 1 mV on a 0.4 V level
 option reltol=1e-5 trtol=1
 tran 1n 8u 0 2n
+* stop unless the transient starts from the same working channel, because a
+* failed transient operating point falls back to a start from zero
+if abs(v(out)[0] - v(bl)[0]) > 0.02
+  echo "transient does not start from a working channel"
+  quit 1
+end
 wrdata enc_pulse.dat v(calsrc) v(out)
 .endc
 .end

@@ -28,6 +28,12 @@ wrdata psrr_ac.dat out_bl_db bl_db
 option reltol=1e-5 trtol=1
 save v(vdd) v(out) v(bl)
 tran 1n 20u 0 10n
+* stop unless the transient starts from the same working channel, because a
+* failed transient operating point falls back to a start from zero
+if abs(v(out)[0] - v(bl)[0]) > 0.02
+  echo "transient does not start from a working channel"
+  quit 1
+end
 let out_bl = v(out) - v(bl)
 wrdata psrr_step.dat v(vdd) out_bl v(bl)
 .endc
