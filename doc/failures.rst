@@ -414,6 +414,42 @@ ib_csa_p cascode held at slow
    1.018 mA over the corners, against 0.985 to 1.012 mA before, the most
    at slow_hot.
 
+Filter capacitors
+-----------------
+
+A p+ gate PMOS does not accumulate near a rail
+   With its well on vxf and its gate on vdd, a PMOS capacitor stays in
+   depletion at 2.6 fF/um2 against 12 in inversion, because its p+ gate
+   accumulates the well only above about 0.9 V. No MOS device reaches
+   inversion or accumulation 0.2 V from a rail, so the four csa_ref lines
+   use thick-oxide PMOS in depletion at 1.6 to 1.75 fF/um2, which varies
+   least over the corners and saves no area against the MIM it replaced.
+
+A well on the filtered node hangs capacitance on vss
+   With the well on pg or vxf, the n-well junction puts about 5 % of the
+   capacitance from the line to vss and breaks its vdd reference, which on
+   pg gives a supply gain comparable to M1's own path. For vdd lines the
+   gate is on the line and the well on vdd.
+
+The kit's varactor broke the simulations
+   The xschem symbol of sg13_hv_svaricap netlists its pins in another order
+   than its subcircuit, so the symbol's bn pin is the well. With 70 to 94
+   instances the operating point stopped converging and the transient's own
+   start left the channel in a wrong state, and with the well off vss its
+   diode stopped transients with 'timestep too small'. No varactor is used.
+
+Long MOS capacitors cost ENC
+   With gate lengths of 10 and 40 um the induced gate noise and the well and
+   gate resistance put 19 to 28 uV each on bl and pg, and the ENC reached
+   552 to 599 e- at typical and 708 to 723 e- at slow_hot. Short channels
+   (0.5 um NMOS on bl, 2 um on pg, 4 um on the other csa_ref lines) bring
+   the channel back to 476 e- at typical.
+
+Thin-oxide gate current on bl
+   The thin-oxide NMOS on bl draws 7.5 nA at fast and moves bl by 1.1 mV.
+   It was kept, because undershoot_small at fast stays at 0.145 % and the
+   capacitors without gate current were noisier or did not converge.
+
 Integration
 -----------
 
