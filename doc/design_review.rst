@@ -212,7 +212,7 @@ it, and CI runs each of those benches at every corner.
        ``enc::electrons`` requires a positive peak and charge,
        ``enc::rms`` fails on a zero or non-finite integral, and
        ``enc::read_spectrum`` requires its column.
-     - tcltest cases in ``tests/pulses.test`` and ``tests/enc.test``
+     - tcltest cases in ``measure/pulses.test`` and ``measure/enc.test``
    * - 21
      - The Tian test's loop draws no current at the break, so the injection
        run, the injector's direction and the sign of the probe current
@@ -222,7 +222,7 @@ it, and CI runs each of those benches at every corner.
        break, and the loaded closed form is checked; a reversed injector or
        probe sign now fails it. A pure-Tcl case checks the loop-gain formula
        on a bilateral loop with a known answer.
-     - ``tests/tian.test`` cases ``tian-ngspice`` and ``tian-bilateral``
+     - ``measure/tian.test`` cases ``tian-ngspice`` and ``tian-bilateral``
    * - 22
      - The extracted core renumbers its devices and writes one device a
        finger, so break points and operating-point queries by instance name
@@ -232,7 +232,7 @@ it, and CI runs each of those benches at every corner.
        on its terminals. Every finger on the same nets, bulk and length is
        taken as part of one device, and a pattern that matches none, or
        devices of different length or bulk, fails.
-     - ``loops`` and ``op`` benches; ``tests/netlist.test``
+     - ``loops`` and ``op`` benches; ``measure/netlist.test``
    * - 23
      - Mirror and reference devices of csa_ref, the baseline block and the
        bias tree (MNC, MPC, MN1C, MN3C, MPREF, MN2C) sit in triode at some

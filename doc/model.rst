@@ -168,7 +168,7 @@ The command bench ``model`` fits every parameter at the corner it runs at::
     signoff sim signoff/sarpik.toml model --corner C --out FOLDER
 
 It prints each figure as ``name = value`` in ``FOLDER/spec/model/C/command.log``. The fits are in
-``tcl/modelfit.tcl``. Mf's law comes first, because the amplifier and
+``measure/modelfit.tcl``. Mf's law comes first, because the amplifier and
 shaper fits load their blocks with it. The bench then runs model and
 transistors side by side at 50 fC and prints ``peak_err_pct``, which the
 row ``model_match`` holds at 3 % at every corner. In the runs above it
@@ -178,7 +178,7 @@ higher at both.
 Using the model in a deck
 -------------------------
 
-``modeldeck::channel FIGURES`` in ``tcl/modeldeck.tcl`` returns the deck
+``modeldeck::channel FIGURES`` in ``measure/modeldeck.tcl`` returns the deck
 lines of the behavioural channel: the three model cards, the 5 pF detector
 (param ``cdet``), the kit's Ctest (cap_cmim from cal to in), Rcal of 50 Ohm
 from calsrc to cal, ref at the fitted rest level of in, and the 1 pF load
@@ -188,7 +188,7 @@ returns the ``pre_osdi`` lines of the ``.control`` block. Start the deck
 with the corner's model header, ``FOLDER/spec/model/C/header.spice``,
 because Ctest needs the kit's libraries, and copy the kit's
 ``libs.tech/ngspice/.spiceinit`` beside the deck with ``PDK=ihp-sg13g2``
-set (``ngspice::run`` in ``tcl/ngspice.tcl`` does both). The nodes are in,
+set (``ngspice::run`` in ``measure/ngspice.tcl`` does both). The nodes are in,
 csa_out, pzo, out and ref. The peak of a pulse is read on out less ref.
 
 Model check
@@ -196,7 +196,7 @@ Model check
 
 ``make model-check`` compares the model with the transistors at typical and
 slow. It runs outside CI and took 20.5 minutes on this machine for both
-corners. ``tclsh tcl/model_check.tcl typical`` runs one corner. At each
+corners. ``tclsh model_check/model_check.tcl typical`` runs one corner. At each
 corner it runs:
 
 #. The model bench and the channel bench side by side

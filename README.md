@@ -160,7 +160,7 @@ Figures that are not yet met or not yet built stand in `signoff/pending`.
 The op bench (`make op`, or `signoff sim signoff/sarpik.toml op --corner C`)
 solves the channel's operating point and prints, for every device that
 `benches/op.txt` lists, its margin over saturation in mV, which is vds less
-vdss as the PSP model reports them (source to drain for PMOS). `tcl/op.tcl`
+vdss as the PSP model reports them (source to drain for PMOS). `benches/op.tcl`
 finds each device inside its subcircuit by its model and the nets on its
 drain, gate, source and bulk, so it finds the renumbered fingers of the
 extracted core, and it takes the least margin where several fingers or
@@ -245,7 +245,7 @@ through R0 into its virtual ground, passes -Rsh times it through the RC
 time constant and the lag of its finite loop gain, and clamps out softly
 at its floor. Every module is continuous-time.
 
-The command bench `model` (`tcl/model.tcl`) takes every parameter from
+The command bench `model` (`benches/model.tcl`) takes every parameter from
 block benches of the transistor channel at the corner it runs at: Ctest, Cf
 and Rf from the closed loop at 100 kHz, gm, rout and cout from the loaded
 open-loop sweep, the ceiling of csa_out where the gain of a held-input
@@ -253,7 +253,7 @@ sweep falls to 1 % and its floor from 1 pC of holes, I_sat, Ut and Ut_rev
 from a DC sweep of the current drawn from in, C0 and R0 from the pole-zero
 branch's admittance at 1 MHz, and Rsh and the two time constants from a
 step into the pole-zero network and shaper. The fits are in
-`tcl/modelfit.tcl`. The bench then runs model and transistors side by side
+`measure/modelfit.tcl`. The bench then runs model and transistors side by side
 at 50 fC and prints `peak_err_pct`, which the row `model_match` holds at
 3 % at every corner, and the model's own charge gain, which the row
 `model_gain_typical` holds at 0.85 to 1.15 mV/fC at typical. The model
@@ -263,39 +263,46 @@ under pile-up beyond Mf's current limit. `doc/model.rst` gives the
 equations and what `make model-check` found, misses included.
 
 The datasheet, `doc/datasheet.rst`, is written by `make datasheet`
-(`tcl/datasheet.tcl`) from the sign-off run, its own benches in
+(`datasheet/datasheet.tcl`, template `datasheet/sarpik.rst.in`) from the sign-off run, its own benches in
 `datasheet/sarpik_datasheet.toml` and the model-check records.
 
 ## Using it
 
-You need the IHP SG13G2 kit under `$PDK_ROOT`, xschem, ngspice, Magic,
-KLayout's Python (`$PYTHON_EXE`), tclsh with tcllib, and `signoff`. The
-main commands are:
+You need the IHP SG13G2 kit under `$PDK_ROOT`, xschem, ngspice, OpenVAF,
+Magic, KLayout's Python (`$PYTHON_EXE`), tclsh with tcllib, gnuplot and
+`signoff`. Every target builds what it needs from a fresh clone. The main
+commands are:
 
     make sim CORNER=slow       # whole channel, 1 to 150 fC pulses
     make enc                   # ENC from .noise
+    make noise CORNER=typical  # share of each block and device in the noise
     make layout extract        # Magic Tcl core, then post-layout benches
     make model-check           # Verilog-A model against transistors
-    make datasheet             # doc/datasheet.rst, after make check
+    make datasheet             # doc/datasheet.rst and its plots
     make check                 # tests, then signoff run on every configuration
 
 `make sim` takes typical, slow, slow_hot or fast and refuses any other name.
 It prints each pulse's delivered charge, peak and peaking time, then the gain
 of the best-fit line, the INL from 1 to 100 fC and the INL up to 150 fC.
 `make enc` prints the ENC at the typical corner with the 5 pF detector it
-assumed, `make netlist` writes the leaf netlists into `build/`, and
-`make test` runs the tcltest cases of the measurement code. `make layout`
-draws the core into `build/layout/csa.gds`, `make extract` runs
-`signoff run signoff/csa.toml` (DRC, LVS, csa_gain and the ENC on the
-extracted core) and prints its table, `make picture` remakes
-`doc/csa_layout.png`, `make op` prints the saturation margins at every
-corner, and `make crossings` runs the crossing corners outside CI.
-`make model` compiles the Verilog-A model. `make model-check`, outside CI,
-fits the model at typical and slow and runs its 200-point charge sweep and
-pile-up at rising rates against the transistors, and writes its records
-into `doc/model_check/`. `make datasheet` runs the datasheet's own benches
-and writes `doc/datasheet.rst` and its plots from them, the sign-off run
-and those records; CI runs it after the sign-off.
+assumed. `make noise` prints the total noise of out - bl, the share of
+flicker noise, the share of each block and the twelve leading devices, from
+the generator totals of ngspice's noise analysis on the schematic netlists,
+where every device keeps its name. `make netlist` writes the leaf netlists
+into `build/`, and `make test` runs the tcltest cases of the measurement
+code and the datasheet generator. `make layout` draws the core into
+`build/layout/csa.gds`, `make extract` runs `signoff run signoff/csa.toml`
+(DRC, LVS, csa_gain and the ENC on the extracted core) and prints its table,
+`make picture` remakes `doc/csa_layout.png`, `make op` prints the saturation
+margins at every corner, and `make crossings` runs the crossing corners
+outside CI. `make model` compiles the Verilog-A model. `make model-check`,
+outside CI, fits the model at typical and slow and runs its 200-point charge
+sweep and pile-up at rising rates against the transistors, and writes its
+records into `doc/model_check/`. `make datasheet` runs the sign-off of
+`signoff/sarpik.toml` when its results are missing, then the datasheet's own
+benches, and writes `doc/datasheet.rst` and its plots from the template
+`datasheet/sarpik.rst.in`, the sign-off run, those benches and the
+model-check records; CI runs it after the sign-off.
 
 ## Sign-off
 
@@ -303,19 +310,26 @@ and those records; CI runs it after the sign-off.
 checks. Its last line is the verdict, and only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is listed in
 `signoff/pending`, which CI prints. The limits are locked in
-`signoff/sarpik.limits.toml` and `signoff/csa.limits.toml` and are never
-changed. `signoff/sarpik.toml` (kind models) lists the leaf blocks with
-their built netlists, gives the csa core its layout key with
+`signoff/*.limits.toml` and are never changed; the limits of csa_ref, pz,
+the shaper, the baseline block, the bias tree and the assembled channel
+are copied already and wait for their layouts, which `signoff/pending`
+lists as not drawn. `signoff/sarpik.toml` (kind models) lists the leaf
+blocks with their built netlists, gives the csa core its layout key with
 `parasitics = "c"`, so that every bench simulates the extracted core, and
-holds the benches, the Rpz fault and the two entries of the Cf fault. `signoff/csa.toml` (kind analog) holds
-DRC, LVS, csa_gain and the ENC on the extracted core and the layout fault;
-its decks include the other leaf netlists through `benches/leaves.inc`.
-Every bench is a plain ngspice
-deck except loops, which is a command bench: it inserts a Tian probe into a
-copy of the netlist at each break point listed in `benches/loops.txt` and
-runs the two probe analyses for each loop, op and model. loops and op find
-each device by its model and terminal nets, because the extracted core
-renumbers its devices and writes one device a finger.
+holds the benches, the project's own rows, the Rpz fault and the two
+entries of the Cf fault. Its project rows hold the supply rejection
+(`psrr_band`, at most -30 dB from vdd to out - bl from 1 kHz to 20 MHz, and
+`psrr_step`, at most 0.3 mV at out - bl after a 10 mV step with a 1 ns
+edge) and the channel's MIM (`cap_cmim_area`, at most 10,000 um2 of
+cap_cmim from the netlists, bench `cap_area`). `signoff/csa.toml` (kind
+analog) holds DRC, LVS, csa_gain and the ENC on the extracted core and the
+layout fault; its decks include the other leaf netlists through
+`benches/leaves.inc`. Every bench is a plain ngspice deck except loops, op,
+cap_area and model, which are command benches. loops inserts a Tian probe
+into a copy of the netlist at each break point listed in
+`benches/loops.txt` and runs the two probe analyses for each loop. loops
+and op find each device by its model and terminal nets, because the
+extracted core renumbers its devices and writes one device a finger.
 
 The planted faults are patches that signoff applies to a copy. The Rpz
 gates drawn on vdd must fail the row tail. Cf drawn as two units in the
@@ -330,19 +344,23 @@ LVS in `signoff/csa.toml`.
 | Path | Contents |
 |---|---|
 | `cells/` | leaf blocks as xschem schematics: csa, csa_ref, pz, shaper, baseline, bias |
-| `model/` | Verilog-A model, one module a block |
-| `layout/` | Magic Tcl script of the csa core, the EXTBlock step and the picture script |
 | `top/sarpik.sp` | channel top level with Ctest and the wire loads between blocks |
-| `benches/` | ngspice decks, their common fixture and the loop list |
-| `tcl/` | measurement code: ENC integrator, INL fit, pulse and settling measures, netlist reader, Tian loop probe, op margins, model fits and the datasheet generator |
-| `tests/` | tcltest cases, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `signoff/` | sign-off configuration, locked limits and the pending list |
+| `model/` | Verilog-A model, one module a block |
+| `layout/` | Magic Tcl script of the csa core, its drawing primitives (`draw.tcl`), the EXTBlock step and the picture script |
+| `benches/` | ngspice decks, their common fixture, the loop and op device lists, and the scripts that the benches run (post scripts and command benches) |
+| `measure/` | measurement procedures with their tcltest cases: ENC integrator, noise budget, INL fit, pulse, settling, rejection and recovery measures, MIM area, netlist reader, Tian loop probe, model fits and decks, records |
+| `datasheet/` | datasheet template, its generator (inputs, plots, fields) with its tests, and the configuration of the datasheet's own benches |
+| `model_check/` | `make model-check` script, its pile-up bench and configuration |
+| `tests/` | test runner, the inputs of the tests in `tests/cases/`, planted faults in `tests/faults/` |
+| `signoff/` | sign-off configurations, locked limits and the pending list |
 | `crossings/` | configuration of the crossing runs, outside CI |
-| `datasheet/` | configuration of the datasheet's own benches |
 | `doc/` | datasheet and its plots, model guide and model-check records, design review, design failures, crossing runs, recorded attempts and the layout picture |
 
 ## Packages
 
-CI installs make, patch, tcl, tcllib and gnuplot-nox from Debian. xschem,
+CI installs make, patch, tcl, tcllib and gnuplot-nox from Debian, prints its
+wall time and the CPU-minutes of user time of the whole run, and builds
+`make enc` on its clean clone before `make check`, so that a target that
+misses a prerequisite fails CI. xschem,
 ngspice, OpenVAF, Magic, KLayout with its Python, signoff and the IHP
 SG13G2 kit come with the machine image.
