@@ -16,12 +16,13 @@ proc working_check {} {
         "  echo \"operating point is not a working channel\"" "  quit 1" "end"]
 }
 
-# The same with in held at its rest level: csa_out and bl must come back to
-# their closed-loop rest. The window is wider, because the open-loop gain
-# turns the printed precision of in into millivolts at csa_out.
+# The same with in held at its rest level: bl must stay at rest and csa_out
+# within the 0.2 V of a full-scale pulse of its closed-loop rest. The window
+# is that wide, because the operating point's tolerance on in (about 60 uV)
+# times the open-loop gain moves csa_out by up to 0.15 V at slow.
 proc held_check {csa_out bl} {
     return [list "op" \
-        [format "if abs(v(xchan.csa_out) - %.6f) > 0.05 | abs(v(bl) - %.6f) > 0.02" $csa_out $bl] \
+        [format "if abs(v(xchan.csa_out) - %.6f) > 0.2 | abs(v(bl) - %.6f) > 0.02" $csa_out $bl] \
         "  echo \"operating point with in held is not the channel's rest\"" "  quit 1" "end"]
 }
 
