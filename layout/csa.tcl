@@ -99,12 +99,18 @@ device M5_b nmos {*}[size XM5 2] [right_of M5R nmos {*}[size XM5 2]] $yN
 
 # NMOS-side booster pair, common-centroid, and its follower
 pair_row nmos 126.0 $yN {MBN_a XMBN MFN_a XMFN MFN_b XMFN MBN_b XMBN}
-device MFBN nmos {*}[size XMFBN] 147.5 $yN
+device MFBN nmos {*}[size XMFBN] [right_of MBN_b nmos {*}[size XMFBN]] $yN
 
-# Booster sinks
-device MLBP nmos {*}[size XMLBP] 152.5 $yN
+# Booster sinks and the sink of the FVF level shift
+device MLBP nmos {*}[size XMLBP] [right_of MFBN nmos {*}[size XMLBP]] $yN
 device MLBPC nmos {*}[size XMLBPC] [right_of MLBP nmos {*}[size XMLBPC]] $yN
 device MLFP nmos {*}[size XMLFP] [right_of MLBPC nmos {*}[size XMLFP]] $yN
+device MSK nmos {*}[size XMSK] [right_of MLFP nmos {*}[size XMSK]] $yN
+
+# FVF level shift and its start-up device over MFBN, in row P2
+set xMLS [expr {[get MFBN x] + 3.0}]
+device MLS pmos {*}[size XMLS] $xMLS $yP2
+device MST pmos {*}[size XMST] [right_of MLS pmos {*}[size XMST]] $yP2
 
 # Feedback MOS
 device Mf nmos {*}[size XMf] 26.5 30.0
@@ -207,8 +213,8 @@ band MBN_a 0.12 0.6 [strips MBN_a 1]
 band MBN_b 0.12 0.6 [strips MBN_b 0]
 band MFN_a 0.12 0.6 [strips MFN_a 1] {} [expr {[get MFN_b x] + [get MFN_b rx] + 0.1}]
 band MFN_b 0.12 0.6 [strips MFN_b 0] [expr {[get MFN_a x] - [get MFN_a rx] - 0.1}]
-band MFBN -0.6 -0.12 {1} $xnleft $xnright
-band MFBN 0.3 2.4 {0 2}
+band MFBN -0.6 -0.12 [strips MFBN 1] $xnleft $xnright
+band MFBN 0.3 2.4 [strips MFBN 0]
 ring_tie MFBN left [expr {$yN + 1.35}]
 ring_tie MFBN right [expr {$yN + 1.35}]
 
@@ -227,8 +233,28 @@ ring_tie MLBP left [expr {$yN + 0.85}]
 ring_tie MLFP right [expr {$yN + 0.85}]
 pin ibn metal2 [get MLBPC x] [bar_y MLBPC top]
 
+# MSK: sources and ring on vss above, drain on fg below, run out to the
+# right for its drop
+band MSK 0.3 1.4 [strips MSK 0]
+band MSK -1.4 -0.3 [strips MSK 1] {} [expr {[get MSK x] + 3.0}]
+ring_tie MSK left [expr {$yN + 0.85}]
+ring_tie MSK right [expr {$yN + 0.85}]
+
+# MLS and MST: sources and wells on fa above, drains on fg below, both
+# bands run past the pair for the drops
+set fgright [expr {[get MST x] + [get MST rx] + 2.0}]
+set faleft [expr {[get MLS x] - [get MLS rx] - 2.0}]
+band MLS 1.0 3.0 [strips MLS 0] $faleft [expr {[get MST x] + [get MST rx] + 0.1}]
+band MST 1.0 3.0 [strips MST 0]
+band MLS -3.0 -1.0 [strips MLS 1] {} $fgright
+band MST -3.0 -1.0 [strips MST 1]
+foreach name {MLS MST} {
+    ring_tie $name left [expr {$yP2 + 2.0}]
+    ring_tie $name right [expr {$yP2 + 2.0}]
+}
+
 # Guard rings of row N joined on Metal1
-set chain {M1 M4 M5_a M5R M5_b MBN_a MFN_a MFN_b MBN_b MFBN MLBP MLBPC MLFP}
+set chain {M1 M4 M5_a M5R M5_b MBN_a MFN_a MFN_b MBN_b MFBN MLBP MLBPC MLFP MSK}
 foreach left [lrange $chain 0 end-1] right [lrange $chain 1 end] {
     ring_bridge $left $right $yN
 }
@@ -261,11 +287,17 @@ set xsrc4 [expr {[get MBP_a x] - 2.5}]
 hwire metal3 [expr {$xsrc4 - 0.21}] [expr {[get MBP_b x] + 0.21}] $ysrc4 0.42
 
 # lgp on the load gates
-set ylgp [expr {0.5 * ([bar_y MLBN top] + [bar_y MLFN top])}]
+set ylgp [bar_y MLBN top]
 gate MLBN top [expr {[strip MLBN 14] - 0.2}]
-gate MLFN top [expr {[strip MLFN 0] + 0.2}]
+gate MLFN top [expr {[strip MLFN 0] + 0.2}] 4
+drop [expr {[strip MLFN 0] + 0.2}] [bar_y MLFN top] $ylgp
 hwire metal3 [expr {[strip MLBN 14] - 0.41}] [expr {[strip MLFN 0] + 0.41}] $ylgp 0.42
 pin lgp metal3 [expr {0.5 * ([get MLBN x] + [get MLFN x])}] $ylgp
+
+# lgp on to the MST gate, over row P2 above the booster pair
+gate MST top [get MST x] 4
+hwire metal3 [expr {[strip MLFN 0] + 0.41}] [expr {[get MST x] + 0.21}] $ylgp 0.42
+drop [get MST x] [bar_y MST top] $ylgp
 
 # Feedback MOS: drain on csa_out at the left, source on in towards Cf
 pin vfb metal2 [get Mf x] [bar_y Mf top]
@@ -349,7 +381,7 @@ hwire metal3 [expr {[get CBN x] + [get CBN rx]}] 178.0 $yCBN 0.6
 
 # Track heights: Metal3 in the channel between rows P2 and N, and between
 # rows P1 and P2
-set tracks [dict create g3 55.0 fa 57.0 g4 59.0 fp 61.0 ngr 63.0 sbn 92.0 sfn 94.5]
+set tracks [dict create g3 55.0 fa 57.0 g4 59.0 fp 61.0 ngr 63.0 fg 66.0 sbn 92.0 sfn 94.5]
 proc track {net x1 x2} {
     hwire metal3 [expr {$x1 - 0.4}] [expr {$x2 + 0.4}] [dict get $::tracks $net] 0.6
     pin $net metal3 [expr {0.5 * ($x1 + $x2)}] [dict get $::tracks $net]
@@ -408,9 +440,23 @@ track g3 63.3 141.405
 
 drop 95.0 [expr {$yP2 - 2.65}] [at fa]
 drop 134.085 [expr {$yN + 0.36}] [at fa]
-gate MFBN top [get MFBN x] 4
-drop [get MFBN x] [bar_y MFBN top] [at fa]
-track fa 95.0 [get MFBN x]
+set xfa [expr {$faleft + 0.5}]
+drop $xfa [expr {$yP2 + 2.0}] [at fa]
+track fa 95.0 $xfa
+
+# fg: MFBN gate, drains of MLS, MST and MSK
+set xfgN [expr {[get MFBN x] - 3.0}]
+gate MFBN top $xfgN 4
+drop $xfgN [bar_y MFBN top] [at fg]
+set xfgP [expr {$fgright - 0.5}]
+drop $xfgP [expr {$yP2 - 2.0}] [at fg]
+set xfgS [expr {[get MSK x] + 2.5}]
+drop $xfgS [expr {$yN - 0.85}] [at fg]
+track fg $xfgN $xfgS
+
+# xn up to the MLS gate
+gate MLS bottom $xMLS 4
+drop $xMLS [expr {$yN - 0.36}] [bar_y MLS bottom]
 
 foreach x {70.0 85.0 100.0} {
     gate M4 top $x 4
@@ -427,12 +473,12 @@ drop [get MFBP x] [bar_y MFBP bottom] [at fp]
 drop [expr {[strip MLFP 1] + 0.1}] [expr {$yN - 0.85}] [at fp]
 track fp 116.75 [expr {[strip MLFP 1] + 0.1}]
 
-foreach {name dx} {M5R 0.0 MLBP 0.0 MLFP -0.25} {
+foreach {name dx} {M5R 0.0 MLBP 0.0 MLFP -0.25 MSK -0.3} {
     set x [expr {[get $name x] + $dx}]
     gate $name top $x 4
     drop $x [bar_y $name top] [at ngr]
 }
-track ngr [get M5R x] [expr {[get MLFP x] - 0.25}]
+track ngr [get M5R x] [expr {[get MSK x] - 0.3}]
 
 # src4 up to the MBP gates, MFBP source up to vdd
 drop $xsrc4 [expr {$yN + 2.3}] $ysrc4

@@ -42,6 +42,8 @@ proc pin {name layer x y} {
 # Place one kit MOS centred at x y. Narrow devices get their gate contacts
 # further out, so that their short source and drain strips can be extended
 # to the minimum metal area.
+set celldefs [dict create]
+
 proc device {name type w l nf x y} {
     set narrow [expr {$w < 1.0}]
     set gtp [expr {$narrow ? 0.9 : 0.36}]
@@ -54,6 +56,16 @@ proc device {name type w l nf x y} {
     box values 0 0 0 0
     magic::gencell sg13g2::sg13_lv_$type $name w $w l $l nf $nf guard 1 \
         conn_gates 1 gate_to_polycont $gtp doports 0 {*}$extra
+
+    # Stop on a cell name that another size already took: Magic names a
+    # generated cell by a short hash of its parameters, and a second size
+    # with the same hash silently redraws the first one's cell
+    set sizes [list $type $w $l $nf $gtp $extra]
+    set def [instance list celldef $name]
+    if {[dict exists $::celldefs $def] && [dict get $::celldefs $def] ne $sizes} {
+        error "$name: cell $def already holds [dict get $::celldefs $def], not $sizes"
+    }
+    dict set ::celldefs $def $sizes
     select cell $name
     lassign [box values] x1 y1 x2 y2
     move to [um [expr {$x - ($x2 - $x1) / 2.0}]] [um [expr {$y - ($y2 - $y1) / 2.0}]]
