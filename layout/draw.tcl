@@ -39,11 +39,12 @@ proc pin {name layer x y} {
     label $name c $layer
 }
 
+# Generated cells by name, with the sizes each was drawn for
+set celldefs [dict create]
+
 # Place one kit MOS centred at x y. Narrow devices get their gate contacts
 # further out, so that their short source and drain strips can be extended
 # to the minimum metal area.
-set celldefs [dict create]
-
 proc device {name type w l nf x y} {
     set narrow [expr {$w < 1.0}]
     set gtp [expr {$narrow ? 0.9 : 0.36}]
