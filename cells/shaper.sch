@@ -48,42 +48,42 @@ C {lab_pin.sym} 20 1030 0 0 {name=l23 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 1000 0 0 {name=l24 sig_type=std_logic lab=vss}
 T {long like M8C and 4 times as dense: Vcn sets the sink Vds near 0.07 V, so out at 150 fC stays linear at fast} 90 980 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=MIN l=0.5u w=400u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 -30 0 0 {name=l25 sig_type=std_logic lab=ga}
+C {lab_pin.sym} 820 -30 0 0 {name=l25 sig_type=std_logic lab=da}
 C {lab_pin.sym} 780 0 0 0 {name=l26 sig_type=std_logic lab=vg}
 C {lab_pin.sym} 820 30 0 0 {name=l27 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 820 0 0 0 {name=l28 sig_type=std_logic lab=vss}
 T {inverting input, wide: weak inversion at 160 uA, gm/Id 22 to 32, L 0.5 to keep the gate load on vg low} 890 -20 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 200 0 0 {name=MIP l=0.5u w=400u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 170 0 0 {name=l29 sig_type=std_logic lab=gb}
+C {lab_pin.sym} 820 170 0 0 {name=l29 sig_type=std_logic lab=db}
 C {lab_pin.sym} 780 200 0 0 {name=l30 sig_type=std_logic lab=bl}
 C {lab_pin.sym} 820 230 0 0 {name=l31 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 820 200 0 0 {name=l32 sig_type=std_logic lab=vss}
 T {matches MIN, gate on bl} 890 180 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 400 0 0 {name=MLA l=1.5u w=60u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 400 0 0 {name=MLA l=1.5u w=120u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 370 0 0 {name=l33 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 780 400 0 0 {name=l34 sig_type=std_logic lab=ga}
 C {lab_pin.sym} 820 430 0 0 {name=l35 sig_type=std_logic lab=sa}
 C {lab_pin.sym} 820 400 0 0 {name=l36 sig_type=std_logic lab=vdd}
-T {load of MIN, long at W/L 40: gm/Id 5 to 7 keeps its noise under MIN's, large area for flicker} 890 380 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 600 0 0 {name=MLAC l=0.3u w=80u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {load of MIN, long so its noise stays under MIN's and its area keeps flicker low. W/L 80 rather than 40 lifts ga by 0.12 V at slow_hot, which MIN and MINC share} 890 380 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 600 0 0 {name=MLAC l=0.3u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 570 0 0 {name=l37 sig_type=std_logic lab=sa}
 C {lab_pin.sym} 780 600 0 0 {name=l38 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 820 630 0 0 {name=l39 sig_type=std_logic lab=ga}
 C {lab_pin.sym} 820 600 0 0 {name=l40 sig_type=std_logic lab=vdd}
-T {cascode inside the diode, so MLA sees the Vds of M6; wide for a low Vgs that leaves MLA saturated} 890 580 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 800 0 0 {name=MLB l=1.5u w=60u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {cascode inside the diode, so MLA sees about the Vds of M6. Half the width of M6C: the wide MLA leaves less Vsg to share, and a higher sa keeps MLA saturated while MLAC stays within 30 mV of saturation at fast} 890 580 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 800 0 0 {name=MLB l=1.5u w=120u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 770 0 0 {name=l41 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 780 800 0 0 {name=l42 sig_type=std_logic lab=gb}
 C {lab_pin.sym} 820 830 0 0 {name=l43 sig_type=std_logic lab=sb}
 C {lab_pin.sym} 820 800 0 0 {name=l44 sig_type=std_logic lab=vdd}
 T {load of MIP, matches MLA} 890 780 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 1000 0 0 {name=MLBC l=0.3u w=80u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 1000 0 0 {name=MLBC l=0.3u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 970 0 0 {name=l45 sig_type=std_logic lab=sb}
 C {lab_pin.sym} 780 1000 0 0 {name=l46 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 820 1030 0 0 {name=l47 sig_type=std_logic lab=gb}
 C {lab_pin.sym} 820 1000 0 0 {name=l48 sig_type=std_logic lab=vdd}
 T {matches MLAC} 890 980 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 0 0 0 {name=M5 l=1.5u w=60u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 0 0 0 {name=M5 l=1.5u w=120u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 -30 0 0 {name=l49 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1580 0 0 0 {name=l50 sig_type=std_logic lab=gb}
 C {lab_pin.sym} 1620 30 0 0 {name=l51 sig_type=std_logic lab=s5}
@@ -94,8 +94,8 @@ C {lab_pin.sym} 1620 170 0 0 {name=l53 sig_type=std_logic lab=s5}
 C {lab_pin.sym} 1580 200 0 0 {name=l54 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 1620 230 0 0 {name=l55 sig_type=std_logic lab=out}
 C {lab_pin.sym} 1620 200 0 0 {name=l56 sig_type=std_logic lab=vdd}
-T {copy of MLBC: output cascode} 1690 180 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 400 0 0 {name=M6 l=1.5u w=60u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {output cascode, wide for a low Vgs that leaves M5 saturated} 1690 180 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 400 0 0 {name=M6 l=1.5u w=120u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 370 0 0 {name=l57 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1580 400 0 0 {name=l58 sig_type=std_logic lab=ga}
 C {lab_pin.sym} 1620 430 0 0 {name=l59 sig_type=std_logic lab=s6}
@@ -106,7 +106,7 @@ C {lab_pin.sym} 1620 570 0 0 {name=l61 sig_type=std_logic lab=s6}
 C {lab_pin.sym} 1580 600 0 0 {name=l62 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 1620 630 0 0 {name=l63 sig_type=std_logic lab=gn}
 C {lab_pin.sym} 1620 600 0 0 {name=l64 sig_type=std_logic lab=vdd}
-T {copy of MLAC} 1690 580 0 0 0.25 0.25 {}
+T {matches M5C} 1690 580 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2400 0 0 0 {name=M7C l=1u w=600u ng=60 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 -30 0 0 {name=l65 sig_type=std_logic lab=gn}
 C {lab_pin.sym} 2380 0 0 0 {name=l66 sig_type=std_logic lab=vcn}
@@ -191,3 +191,41 @@ C {sg13g2_pr/cap_cpara.sym} 4000 1400 0 0 {name=CW8 model=cparasitic C=10f spice
 C {lab_pin.sym} 4000 1370 0 0 {name=l105 sig_type=std_logic lab=vcn}
 C {lab_pin.sym} 4000 1430 0 0 {name=l106 sig_type=std_logic lab=vss}
 T {cascode bias line} 4090 1380 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5600 0 0 0 {name=MINC l=0.5u w=400u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5620 -30 0 0 {name=l113 sig_type=std_logic lab=ga}
+C {lab_pin.sym} 5580 0 0 0 {name=l114 sig_type=std_logic lab=vcas}
+C {lab_pin.sym} 5620 30 0 0 {name=l115 sig_type=std_logic lab=da}
+C {lab_pin.sym} 5620 0 0 0 {name=l116 sig_type=std_logic lab=vss}
+T {cascode of MIN on a ground-referenced gate. Without it ga, which follows vdd through the diode MLA, drives the summing node through Cgd of MIN, and Csh turns that into -25 dB from vdd to out above 3 MHz} 5690 -20 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5600 200 0 0 {name=MIPC l=0.5u w=400u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5620 170 0 0 {name=l117 sig_type=std_logic lab=gb}
+C {lab_pin.sym} 5580 200 0 0 {name=l118 sig_type=std_logic lab=vcas}
+C {lab_pin.sym} 5620 230 0 0 {name=l119 sig_type=std_logic lab=db}
+C {lab_pin.sym} 5620 200 0 0 {name=l120 sig_type=std_logic lab=vss}
+T {matches MINC, keeps the pair balanced} 5690 180 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5600 400 0 0 {name=MPD l=0.6u w=0.525u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 5620 370 0 0 {name=l121 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 5580 400 0 0 {name=l122 sig_type=std_logic lab=pb}
+C {lab_pin.sym} 5620 430 0 0 {name=l123 sig_type=std_logic lab=vcas}
+C {lab_pin.sym} 5620 400 0 0 {name=l124 sig_type=std_logic lab=vdd}
+T {copy of MPB, about 10 uA into MCD. Its gate follows vdd with its source, so the current does not} 5690 380 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5600 600 0 0 {name=MCD l=0.5u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5620 570 0 0 {name=l125 sig_type=std_logic lab=vcas}
+C {lab_pin.sym} 5580 600 0 0 {name=l126 sig_type=std_logic lab=vcas}
+C {lab_pin.sym} 5620 630 0 0 {name=l127 sig_type=std_logic lab=xd}
+C {lab_pin.sym} 5620 600 0 0 {name=l128 sig_type=std_logic lab=vss}
+T {diode at about the current density of MINC, so the pair drains sit near the drop on RD above tail at every corner} 5690 580 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 5600 800 0 0 {name=RD w=1u l=44u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 5600 770 0 0 {name=l129 sig_type=std_logic lab=xd}
+C {lab_pin.sym} 5600 830 0 0 {name=l130 sig_type=std_logic lab=tail}
+T {11.4 kOhm: Vds of MIN 0.11 V at slow_hot and 0.13 V at typical, which leaves MINC 0.14 V at slow_hot. Its current returns through the tail} 5690 780 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5600 1000 0 0 {name=MCV l=2u w=200u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5620 970 0 0 {name=l131 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 5580 1000 0 0 {name=l132 sig_type=std_logic lab=vcas}
+C {lab_pin.sym} 5620 1030 0 0 {name=l133 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 5620 1000 0 0 {name=l134 sig_type=std_logic lab=vss}
+T {400 um2 of gate in inversion holds vcas against Cgd of MINC and MIPC, whose drains follow vdd} 5690 980 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 4000 1600 0 0 {name=CW9 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 4000 1570 0 0 {name=l135 sig_type=std_logic lab=vcas}
+C {lab_pin.sym} 4000 1630 0 0 {name=l136 sig_type=std_logic lab=vss}
+T {cascode bias line} 4090 1580 0 0 0.25 0.25 {}
