@@ -196,10 +196,15 @@ T {24 kOhm at 10 uA: d1 sits 0.27 to 0.30 V over vss, 100 mV or more over Vdsat 
 C {sg13g2_pr/rhigh.sym} 1360 3480 0 0 {name=RC1F w=0.5u l=500u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1360 3450 0 1 {name=lvc11 sig_type=std_logic lab=vc1t}
 C {lab_pin.sym} 1360 3510 0 1 {name=lvc12 sig_type=std_logic lab=vc1}
-T {about 1.5 MOhm, filter near 25 kHz: the noise of MRV and of the pgr line would reach d1; the gate current of CC1F already holds vc1 38 mV under vc1t at fast} 1420 3520 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1780 3480 0 0 {name=CC1F w=160u l=2.5u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1800 3450 0 1 {name=lvc13 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1800 3510 0 1 {name=lvc14 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1760 3480 0 0 {name=lvc15 sig_type=std_logic lab=vc1}
-C {lab_pin.sym} 1800 3480 0 1 {name=lvc16 sig_type=std_logic lab=vss}
-T {4.8 pF MOS capacitor, inverted by vc1 (0.64 to 0.87 V): holds vc1 against the Cgd of M1C, through which fold carries vdd onto it; short fingers keep its channel noise off vc1} 1840 3520 0 0 0.2 0.2 {}
+T {about 1.5 MOhm, filter near 25 kHz: the noise of MRV and of the pgr line would reach d1; the thick oxide of CC1F keeps gate current off it} 1420 3520 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1780 3480 0 0 {name=CC1F w=800u l=4u ng=40 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1800 3450 0 1 {name=lvc13 sig_type=std_logic lab=vc1}
+C {lab_pin.sym} 1800 3510 0 1 {name=lvc14 sig_type=std_logic lab=vc1}
+C {lab_pin.sym} 1760 3480 0 0 {name=lvc15 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1800 3480 0 1 {name=lvc16 sig_type=std_logic lab=vc1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1780 3620 0 0 {name=CC1FB w=800u l=4u ng=40 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1800 3590 0 1 {name=lvc17 sig_type=std_logic lab=vc1}
+C {lab_pin.sym} 1800 3650 0 1 {name=lvc18 sig_type=std_logic lab=vc1}
+C {lab_pin.sym} 1760 3620 0 0 {name=lvc19 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1800 3620 0 1 {name=lvc20 sig_type=std_logic lab=vc1}
+T {about 11 pF on vc1 to vss in two thick-oxide PMOS, gate on vss and source, drain and well on vc1, as on ng5: holds vc1 against the Cgd of M1C, through which fold carries vdd onto it, and draws no gate current through RC1F} 1840 3520 0 0 0.2 0.2 {}

@@ -155,10 +155,19 @@ C {lab_pin.sym} 3180 800 0 0 {name=l108 sig_type=std_logic lab=vq}
 C {lab_pin.sym} 3220 830 0 0 {name=l109 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3220 800 0 0 {name=l110 sig_type=std_logic lab=vss}
 T {ground plate of Cout, equal to MCA, so the pair in series gives about 24 pF from out to vss} 3290 780 0 0 0.25 0.25 {}
-C {sg13g2_pr/rhigh.sym} 3200 1000 0 0 {name=RQ w=0.5u l=7.4u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 3200 1000 0 0 {name=RQ w=0.5u l=3.7u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3200 970 0 0 {name=l111 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 3200 1030 0 0 {name=l112 sig_type=std_logic lab=vq}
-T {20 kOhm holds vq within 40 mV of vdd at typical and 150 mV at fast against the gate leakage of MCA and MCB. Supply ripple reaches vq only below 80 kHz} 3290 980 0 0 0.25 0.25 {}
+C {lab_pin.sym} 3200 1030 0 0 {name=l112 sig_type=std_logic lab=vr}
+T {RQ and RQB, 10 kOhm each, hold vq near vdd against the gate current of MCA and MCB, as 20 kOhm did} 3290 980 0 0 0.25 0.25 {}
+C {sg13g2_pr/rhigh.sym} 3200 1200 0 0 {name=RQB w=0.5u l=3.7u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3200 1170 0 0 {name=l113 sig_type=std_logic lab=vr}
+C {lab_pin.sym} 3200 1230 0 0 {name=l114 sig_type=std_logic lab=vq}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3600 1200 0 0 {name=MCQ w=800u l=2u ng=80 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3620 1170 0 1 {name=l115 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3620 1230 0 1 {name=l116 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3580 1200 0 0 {name=l117 sig_type=std_logic lab=vr}
+C {lab_pin.sym} 3620 1200 0 1 {name=l118 sig_type=std_logic lab=vss}
+T {about 20 pF on vr, inverted by vr near vdd: with RQ a pole near 800 kHz, so vdd reaches vq and through MCA out about 10 dB less in the shaping band} 3690 1240 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cpara.sym} 4000 0 0 0 {name=CW1 model=cparasitic C=15f spiceprefix=X}
 C {lab_pin.sym} 4000 -30 0 0 {name=l91 sig_type=std_logic lab=vg}
 C {lab_pin.sym} 4000 30 0 0 {name=l92 sig_type=std_logic lab=vss}
