@@ -171,6 +171,23 @@ Gate current on the floating node of the series capacitors
    which leaves 37 mV at typical and 150 mV at fast, with vq still
    following vdd only below about 80 kHz.
 
+Supply through the mirror loads into the summing node
+   On its own vdd the shaper gave -25.5 to -27.4 dB from vdd to out - bl in
+   the shaping band (scratch decks with the shaper's vdd pins split). ga and
+   gb, the diode nodes of MLA and MLB, follow vdd, the Cgd of MIN carries
+   ga into vg, and Rsh || Csh turns that current into out. MIN and MIP now
+   work under the cascodes MINC and MIPC on vcas, a diode MCD above tail
+   across RD. With the loads at W/L 40 MIN kept only 24 mV of Vds at
+   slow_hot, so MLA, MLB, M5 and M6 are twice as wide, and MLAC and MLBC
+   half as wide to keep MLA saturated. MIN and MIP are still 29 mV in
+   triode at slow_hot and MLAC and MLBC 27 mV at fast.
+
+Supply into the series capacitors' gate line
+   With the summing-node path gone, vdd reached vq through the 20 kOhm RQ
+   above its 80 kHz corner and out through MCA, and the channel gave
+   -28.4 dB at fast (psrr bench). RQ is split into two 10 kOhm halves with
+   MCQ, about 20 pF of thin-oxide NMOS, on their middle node vr.
+
 CSA
 ---
 
@@ -392,6 +409,37 @@ Cascode gain below the estimate
    -33.4 dB but cannot share M1's finger pitch, so it was not kept. The
    higher rest of csa_out also takes room under the fold node: the INL up
    to 150 fC at slow rises from 0.51 to 0.95 %, which no row holds at slow.
+
+FVF input in triode at fast
+   At fast the FVF's node fa was Vgs(MFBN), fixed to ground, while xn
+   followed vdd under vxf, so MFN sat about 200 mV in triode and the fold
+   node followed vdd by only 0.4, which M2's gds turned into current. The
+   FVF is folded: MLS holds fa one Vsg above xn and drives fg, MFBN's gate,
+   with MSK as its sink. The CSA's own supply path went from -13.2 to
+   -34.0 dB at fast (scratch decks with the CSA's vdd alone).
+
+FVF stuck at power-up
+   With MLS gated from xn, a fold node at vdd held xn high through MBN, MLS
+   stayed off, MSK held fg at 0 and MFBN never turned on, so the startup
+   bench at slow never settled (csa_out stuck at 12 mV). MST from fa to fg,
+   gated by the lagging lgp, frees it. A weak MST (16 or 40 um at 1 um)
+   freed it late in one regenerative step and ngspice stopped with
+   'timestep too small', so MST is 80 um.
+
+Hidden cancellation at typical
+   While the fold node followed vdd by only 0.9, M2's supply current
+   cancelled part of M1's through d1. Once the fold node followed vxf, the
+   CSA's path at typical went from -38 to -26 dB, carried by vc1, which the
+   Cgd of M1C pulls above RC1F's corner. CC1F went from 1.2 to 4.8 pF of
+   thin oxide, and then to about 11 pF of thick oxide, because the thin
+   oxide's gate current held vc1 38 mV under vc1t at fast.
+
+Magic cell-name collision
+   Magic names a generated cell by a short hash of its parameters, and MSK
+   at 8 um in two fingers got the same name as MLBP. The second cell
+   silently redrew the first, and LVS reported vss shorted to ngr. The
+   device primitive of ``layout/draw.tcl`` now stops on a reused name with
+   other sizes, and MSK is drawn as four 4 um fingers.
 
 Bias tree
 ---------
