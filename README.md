@@ -64,22 +64,29 @@ can hold many channels under the kit's recommended MIM total.
 ## Drawn core
 
 The csa cell is drawn in Magic Tcl (`layout/csa.tcl`, `make layout`) with the
-kit's own Magic device generators: M1 to M5, M2R and M5R, both boosters and
-their FVFs with their loads and degeneration resistors, Cf, Mf, Ccomp and
-CBN. The CSA's reference currents, its Vx and Vy references and the RC
-filters of the M2, M5, Vx and Vy gates stand in the schematic-only cell
-csa_ref, so the core stays compact. The script takes every device size
-from the schematic netlist `build/csa.spice`, and its cell is 34306 um2.
+kit's own Magic device generators: M1, its cascode M1C, M2 to M5, M2R and
+M5R, both boosters and their FVFs with their loads, level shifts and
+degeneration resistors, Cf, Mf, Ccomp and CBN. The drawing primitives
+(rectangles, wires, via stacks, placing a kit device, labels) are in
+`layout/draw.tcl`, which the script sources and which refuses two device
+sizes that Magic would give one cell name. The CSA's reference currents,
+its Vx, Vy and vc1 references and the filters of the M2, M5, Vx, Vy and vc1
+gates stand in the schematic-only cell csa_ref, so the core stays compact.
+The script takes every device size from the schematic netlist
+`build/csa.spice`.
 
 The matching that the core needs is drawn as follows. M1's 26 fingers stand
-in one row with a dummy finger inside its ring at each end, tied to vss.
-The eleven M2 slices stand in one row with the two halves of M2R beside
-the centre slice, so that the mirror ratio holds against gradients, and a
+in one row with a dummy finger inside its ring at each end, tied to vss,
+and M1C's 26 fingers stand in a row over them at the same pitch. The
+eleven M2 slices stand in one row with the two halves of M2R beside the
+centre slice, so that the mirror ratio holds against gradients, and a
 Metal5 strap feeds vdd along the row. MBN and MFN, and MBP and MFP, are
 common-centroid pairs (ABBA). M5R stands between the two halves of M5. Cf
 sits under M1, so that in runs straight down from M1's gate bar to its
-bottom plate, with Mf and Ccomp beside it. Every port and every inner net
-that a bench probes is labelled on metal in the top cell.
+bottom plate, with Mf and Ccomp beside it. CBN, the PMOS booster's
+compensation, is a PMOS capacitor in inversion (gate on g3, source, drain
+and well on vdd), so the core's only MIM is Cf and Ccomp. Every port and
+every inner net that a bench probes is labelled on metal in the top cell.
 
 `signoff run signoff/csa.toml` (kind analog) ends in SIGNOFF PASS: zero
 errors in the kit's KLayout DRC, an LVS match, and csa_gain and the ENC on
