@@ -6,9 +6,14 @@ specification before any design work, by working concrete cases through it by
 hand. A second reading of both documents later added cases 12 to 14, and a
 review of the landed channel, read from the model's own operating point of
 every MOS, added cases 15 to 23. Cases 24 to 28 were met while building the
-behavioural model and the datasheet. Every case below names the bench and
-row of ``signoff/sarpik.toml``, or the ``make datasheet`` bench, that covers
-it, and CI runs each of those benches at every corner.
+behavioural model and the datasheet. Cases 29 to 38 come from the review of
+the first release for a multichannel chip and from the second phase of the
+plan (Design review of the Sarpik plan, section "Review of the second
+phase"), where its case 20 is case 29 here; its cases 21 to 25 concern the
+drawn channel and the converter and are taken up when those are built.
+Every case below names the bench and row of ``signoff/sarpik.toml``, or
+the ``make datasheet`` bench, that covers it, and CI runs each of those
+benches at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -276,13 +281,11 @@ it, and CI runs each of those benches at every corner.
        At fast MFN leaves saturation, fold follows vdd by only 0.37 and the
        rejection is 23.5 dB.
      - moderate
-     - None in this release. Returning 30 % of the vxf filter capacitance
-       to vss instead of vdd was tried on a copy and gives 17 to 24 dB, but
-       the best share moves from corner to corner. The cure is a cascode
-       over M1, with the same in the baseline replica, which changes the
-       drawn core. The datasheet gives the rejection over frequency and
-       the step, so that the supply can be filtered to suit.
-     - ``make datasheet``, bench ``ds_psrr``
+     - Mended in the second phase (case 30): a cascode M1C over M1, with
+       the same over the baseline replica. Returning 30 % of the vxf filter
+       capacitance to vss instead of vdd had been tried on a copy and gave
+       17 to 24 dB, with the best share moving from corner to corner.
+     - ``psrr`` bench, rows ``psrr_band`` and ``psrr_step``
    * - 27
      - After 1 pC (ten times full scale), out is back within 1 mV in
        0.6 us, but csa_out stays at its ceiling until Mf has carried the
@@ -305,3 +308,121 @@ it, and CI runs each of those benches at every corner.
        where it agrees within 1.6 % at every corner. The misses beyond
        100 fC and beyond Mf's current limit are recorded in the model guide.
      - ``make model-check``
+   * - 29
+     - The channel held 72,720 um2 of cap_cmim (109 pF): csa_ref 26,634,
+       the shaper 17,781 (Cout alone 15,977), the baseline block 17,312,
+       csa 5,531, pz 2,664 and the bias tree 2,664. The kit's layout rules
+       recommend at most 174,800 um2 of MIM on a whole chip (MIM.gR), so
+       2.4 channels fit on a chip, which cannot serve a multichannel ASIC.
+     - serious
+     - Only Cf, C0, Csh, Ctest and Ccomp stay cap_cmim. The filters of
+       csa_ref and the reference lines of the baseline block and the bias
+       tree are MOS capacitors, thick oxide where gate current through a
+       megohm filter would move the line, CBN is a PMOS in inversion, and
+       Cout is about 24 pF of thin-oxide MOS capacitance at out, two
+       devices in series on a filtered gate line. The channel holds
+       5,190 um2 (33 channels under MIM.gR), and the ENC is 441.6 to
+       550.4 e- over the corners (``signoff run signoff/sarpik.toml``,
+       extracted core in the schematic channel).
+     - ``cap_area`` bench, row ``cap_cmim_area``; ``enc`` bench, row
+       ``enc``
+   * - 30
+     - The datasheet gave -9.0 to -10.6 dB from vdd to out - bl in the
+       shaping band at typical, slow and slow_hot, and 2.1 to 2.5 mV at
+       out - bl for a 10 mV supply step (case 26). Channels that share one
+       supply would each see the others' current steps.
+     - serious
+     - M1C over M1, with its gate vc1 from a ground-referenced, filtered
+       diode stack in csa_ref and a matched cascode over the baseline
+       replica. The cascode uncovered two more paths, each mended: the
+       NMOS-side FVF left saturation at fast, so the fold node followed vdd
+       by 0.4 (now folded through MLS, MSK and MST), and the shaper's
+       mirror loads carried vdd into its summing node (now under MINC and
+       MIPC) and its capacitor gate line into out (now filtered in two
+       sections). The channel gives -38.6 to -31.95 dB and 0.086 to
+       0.192 mV over the corners (``signoff run signoff/sarpik.toml``).
+     - ``psrr`` bench at every corner, rows ``psrr_band`` (at most -30 dB
+       from 1 kHz to 20 MHz) and ``psrr_step`` (at most 0.3 mV for a 10 mV
+       step with a 1 ns edge)
+   * - 31
+     - Nothing showed the noise budget, although the device-level totals
+       that ngspice prints for the kit's OSDI devices are wrong, and the
+       stretch row of 400 e- at typical needs to know where to work.
+     - moderate
+     - The ``noise_budget`` bench (``make noise``) sums each device's
+       generator entries of the noise analysis, checks that they add up in
+       quadrature to the total, and prints each block's share and the
+       leading devices, on the schematic so that every device keeps its
+       name. The datasheet gives the table at typical and slow_hot.
+     - ``noise_budget`` bench of ``make datasheet``; tcltest cases in
+       ``measure/noisebudget.test``
+   * - 32
+     - On a fresh clone ``make sim CORNER=slow`` and ``make enc`` stopped
+       with no GDS of the core, because those targets built the netlists
+       but not the layout and the model that ``signoff/sarpik.toml``
+       needs. CI did not see it, because ``make check`` builds everything
+       first.
+     - moderate
+     - Every target that a user types builds the netlists, the model and
+       the layout that the benches read, and ``make datasheet`` runs the
+       sign-off when its results are missing.
+     - ``.ci/run`` runs ``make enc`` on its clean clone before
+       ``make check``
+   * - 33
+     - The model bench's held-input deck and its behavioural deck did not
+       check their operating point, so a failed one would pass unflagged
+       into gm, rout and cout or into the model's peak.
+     - moderate
+     - Both stop on a wrong operating point: the held-input deck when bl
+       leaves its rest or csa_out leaves a full-scale swing of its
+       closed-loop rest (the operating point's tolerance on in times the
+       open-loop gain moves csa_out by up to 0.15 V at slow), the
+       behavioural deck when in, csa_out or out leave the reference.
+     - ``model`` bench, rows ``model_match`` and ``model_gain_typical``
+   * - 34
+     - With ss transistors and low-resistance passives at 1.08 V and 85 C,
+       M2 kept only 15.8 mV over saturation, because Vx's drop was 10 uA
+       through rppd and followed the resistor corner.
+     - moderate
+     - Vx is taken from the drain of M2R, which MPC holds just over
+       saturation, so M2 keeps M2R's source-drain voltage at every
+       corner. Three attempts are recorded in
+       ``doc/attempts/crossing_op_margin.rst``.
+     - ``op`` bench at the crossings (``make crossings``), row
+       ``csa_op_margin``
+   * - 35
+     - The datasheet generator was the largest file of the project, and
+       ``tcl/`` held measurement procedures, bench scripts, command benches
+       and the generator side by side.
+     - minor
+     - Measurement procedures and their tests are in ``measure/``, the
+       scripts that benches run beside the decks in ``benches/``, the
+       model check in ``model_check/``, and the datasheet is a template,
+       ``datasheet/sarpik.rst.in``, filled by its generator's fields.
+     - ``make test``
+   * - 36
+     - Thin-oxide gate current on filtered lines: on vc1 it held the
+       cascode gate 38 mV under its reference at fast, and on bl it draws
+       7.5 nA at fast, which moves bl by 1.1 mV.
+     - moderate
+     - vc1's capacitor is thick oxide. bl keeps thin oxide, because thick
+       oxide or a PMOS there was noisier or did not converge; the
+       pole-zero rows at fast hold (undershoot after 2 fC 0.139 %).
+     - ``undershoot`` bench, rows ``undershoot_small`` and ``tail``
+   * - 37
+     - M1 under its cascode works at 0.28 V of Vds, where its Vgs is
+       about 40 mV higher, so csa_out rests higher and has less room under
+       the fold node: the INL up to 150 fC at slow rose from 0.51 to
+       0.95 %.
+     - minor
+     - None: the stretch row on 150 fC is held at typical, where it reads
+       0.088 %, and the INL up to 100 fC is at most 0.06 % at every
+       corner.
+     - ``channel`` bench, rows ``inl`` and ``inl_150fc``
+   * - 38
+     - CI was to print its CPU time, because the drawn blocks and the
+       converter will add runs, and a later machine may have 2 cores.
+     - minor
+     - ``.ci/run`` prints its wall time and the CPU-minutes of user time
+       of every process it waited for.
+     - ``.ci/run``
