@@ -334,7 +334,7 @@ benches at every corner.
      - serious
      - M1C over M1, with its gate vc1 from a ground-referenced, filtered
        diode stack in csa_ref and a matched cascode over the baseline
-       replica. The cascode uncovered two more paths, each mended: the
+       replica. The cascode uncovered three more paths, each mended: the
        NMOS-side FVF left saturation at fast, so the fold node followed vdd
        by 0.4 (now folded through MLS, MSK and MST), and the shaper's
        mirror loads carried vdd into its summing node (now under MINC and
@@ -413,7 +413,7 @@ benches at every corner.
      - M1 under its cascode works at 0.28 V of Vds, where its Vgs is
        about 40 mV higher, so csa_out rests higher and has less room under
        the fold node: the INL up to 150 fC at slow rose from 0.51 to
-       0.95 %.
+       1.13 % (``signoff run signoff/sarpik.toml``).
      - minor
      - None: the stretch row on 150 fC is held at typical, where it reads
        0.088 %, and the INL up to 100 fC is at most 0.06 % at every
