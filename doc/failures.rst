@@ -408,7 +408,8 @@ Cascode gain below the estimate
    at L = 0.3 um takes the CSA's own supply path at slow_hot from -29.3 to
    -33.4 dB but cannot share M1's finger pitch, so it was not kept. The
    higher rest of csa_out also takes room under the fold node: the INL up
-   to 150 fC at slow rises from 0.51 to 0.95 %, which no row holds at slow.
+   to 150 fC at slow rises from 0.51 to 1.13 % in the sign-off run, which no
+   row holds at slow.
 
 FVF input in triode at fast
    At fast the FVF's node fa was Vgs(MFBN), fixed to ground, while xn
