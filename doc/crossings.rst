@@ -713,3 +713,96 @@ schematic.
 
 A seventh fewer Rpz moves the 2 fC undershoot by 0.29 to 0.31 % of the peak
 at every corner, and the 100 fC undershoot by only 0.05 to 0.07 %.
+
+Operating point after the second phase
+--------------------------------------
+
+After the cascode over M1, the folded NMOS-side FVF, Vx from the drain of
+M2R, the MOS filter capacitors and the cascoded shaper input, op was run
+again at the ten crossings on the schematic, one bench and one corner a run
+with the commands of ``make crossings``. csa_gain, loops and undershoot were
+not run again at the crossings.
+
+.. list-table:: Least margin over saturation, mV
+   :header-rows: 1
+
+   * - Crossing
+     - M1
+     - M1C
+     - M2
+     - M3
+     - M4
+     - M5
+   * - ``ss_1v32_cold``
+     - 187.0
+     - 670.0
+     - 103.9
+     - 403.4
+     - 228.6
+     - 157.5
+   * - ``ff_1v08_hot``
+     - 100.8
+     - 446.3
+     - 37.8
+     - 325.6
+     - 73.2
+     - 41.4
+   * - ``ff_1v08_cold``
+     - 124.7
+     - 507.0
+     - 68.6
+     - 306.1
+     - 172.2
+     - 106.3
+   * - ``sf_1v08_hot``
+     - 120.5
+     - 419.9
+     - 57.4
+     - 219.1
+     - 114.0
+     - 87.0
+   * - ``sf_1v08_cold``
+     - 142.7
+     - 479.8
+     - 89.0
+     - 203.6
+     - 206.9
+     - 153.1
+   * - ``fs_1v08_hot``
+     - 118.1
+     - 425.8
+     - 39.6
+     - 291.2
+     - 100.8
+     - 43.8
+   * - ``fs_1v08_cold``
+     - 141.2
+     - 485.0
+     - 73.4
+     - 271.5
+     - 194.4
+     - 112.9
+   * - ``ss_bcs``
+     - 100.5
+     - 477.2
+     - 24.4
+     - 214.5
+     - 149.4
+     - 85.9
+   * - ``ff_wcs``
+     - 165.9
+     - 581.8
+     - 83.0
+     - 530.6
+     - 63.4
+     - 43.8
+   * - ``ff_wcs_1v08``
+     - 143.8
+     - 369.0
+     - 74.6
+     - 297.0
+     - 65.7
+     - 43.4
+
+The row ``csa_op_margin`` (at least 20 mV) holds at every crossing, least
+at ``ss_bcs`` with 24.4 mV on M2.

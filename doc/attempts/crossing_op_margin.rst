@@ -277,6 +277,9 @@ at ``ff_wcs`` (M4) as its least.
 Where the row stands
 --------------------
 
-Met at every locked corner and every crossing since attempt 3, on the
-schematic; its least figure is 22.4 mV (M4 at ``ff_wcs``), and M2 keeps
-23.3 mV at ``ss_bcs``.
+Met at every locked corner and every crossing since attempt 3. With the
+channel of the second phase (M1C over M1, the folded NMOS-side FVF, the MOS
+filter capacitors and the cascoded shaper input), op at the ten crossings
+on the schematic gives 24.4 mV at ``ss_bcs`` (M2) as its least, and 37.8 mV
+or more everywhere else; the locked corners give 41.9 mV or more in the
+sign-off run.

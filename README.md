@@ -100,13 +100,14 @@ planted layout slip (one M2 slice's drain strapped to vdd) caught by LVS.
 ## Results
 
 Every figure below comes from `signoff run signoff/sarpik.toml` at the four
-corners of the locked limits. In every bench the csa core is its extracted
-layout (capacitance only) and the other blocks are their schematic netlists
-with estimated wire loads, so each figure is from the extracted core in the
-schematic channel. signoff's table marks every row "met on the schematic",
-because those blocks stay schematic; `signoff run signoff/csa.toml` holds
-csa_gain and the ENC as met on the extracted core alone, with the same
-figures. CI makes both runs on every landing.
+corners of the locked limits, which ended in SIGNOFF PASS on the channel as
+committed. In every bench the csa core is its extracted layout (capacitance
+only) and the other blocks are their schematic netlists with estimated wire
+loads, so each figure is from the extracted core in the schematic channel.
+signoff's table marks every row "met on the schematic", because those blocks
+stay schematic; `signoff run signoff/csa.toml` holds csa_gain and the ENC as
+met on the extracted core alone, with the same figures, and ended in SIGNOFF
+PASS with a core of 25,150 um2. CI makes both runs on every landing.
 
 | Corner | Process | vdd (V) | Temperature (C) | Resistors, capacitors |
 |---|---|---|---|---|
@@ -117,49 +118,67 @@ figures. CI makes both runs on every landing.
 
 | Row (bench) | Limit | typical | slow | slow_hot | fast |
 |---|---|---|---|---|---|
-| CSA open-loop gain (csa_gain) | at least 75 dB | 79.99 | 78.38 | 78.63 | 80.03 |
-| CSA gain, 30 mismatch samples, least (csa_gain) | at least 75 dB | 77.61 | | | 77.93 |
-| ENC at 5 pF (enc) | at most 600 e- | 471 | 427 | 534 | 495 |
-| Conversion gain (channel) | 0.85 to 1.15 mV/fC at typical, 0.7 to 1.3 elsewhere | 0.978 | 0.907 | 0.876 | 1.061 |
-| INL, 1 to 100 fC (channel) | at most 1 % | 0.033 | 0.034 | 0.044 | 0.064 |
-| Peaking time (channel) | 63 to 117 ns | 82.1 to 82.7 | 92.8 to 93.5 | 102.7 to 103.6 | 71.5 to 72.0 |
-| Undershoot after 100 fC (undershoot) | at most 2 % | 0.086 | 0.043 | 0.117 | 0.142 |
-| Tail from 1.2 us after 100 fC (undershoot) | at most 1.5 % | 0.012 | 0.011 | 0.008 | 0.011 |
-| Undershoot after 2 fC (undershoot) | at most 2 % | 0.082 | 0.033 | 0.114 | 0.145 |
-| Power at 1.2 V, idle (power) | at most 3 mW | 2.58 | | | |
-| Least margin of M1 to M5 over vdsat (op) | at least 20 mV | 71.9 | 88.9 | 53.2 | 26.5 |
-| CSA loop phase margin (loops) | at least 60 deg | 73.3 | 72.0 | 73.3 | 75.8 |
+| CSA open-loop gain (csa_gain) | at least 75 dB | 81.69 | 81.17 | 81.44 | 80.27 |
+| CSA gain, 30 mismatch samples, least (csa_gain) | at least 75 dB | 78.64 | | | 77.64 |
+| ENC at 5 pF (enc) | at most 600 e- | 482.6 | 441.6 | 550.4 | 517.2 |
+| Conversion gain (channel) | 0.85 to 1.15 mV/fC at typical, 0.7 to 1.3 elsewhere | 0.978 | 0.915 | 0.888 | 1.041 |
+| INL, 1 to 100 fC (channel) | at most 1 % | 0.031 | 0.045 | 0.038 | 0.060 |
+| Peaking time (channel) | 63 to 117 ns | 80.6 to 81.4 | 88.1 to 89.1 | 96.6 to 97.6 | 73.4 to 74.1 |
+| Undershoot after 100 fC (undershoot) | at most 2 % | 0.053 | 0.010 | 0.030 | 0.161 |
+| Tail from 1.2 us after 100 fC (undershoot) | at most 1.5 % | 0.005 | 0.006 | 0.010 | 0.008 |
+| Undershoot after 2 fC (undershoot) | at most 2 % | 0.046 | 0.005 | 0.028 | 0.139 |
+| Power at 1.2 V, idle (power) | at most 3 mW | 2.61 | | | |
+| Gain from vdd to out - bl, 1 kHz to 20 MHz, highest (psrr) | at most -30 dB | -38.61 | -38.40 | -31.95 | -33.96 |
+| out - bl after a 10 mV vdd step, 1 ns edge (psrr) | at most 0.3 mV | 0.094 | 0.086 | 0.192 | 0.158 |
+| cap_cmim of one channel (cap_area) | at most 10,000 um2 | 5,190 | | | |
+| Least margin of M1 to M5 and M1C over vdsat (op) | at least 20 mV | 66.2 | 95.0 | 60.6 | 41.9 |
+| CSA loop phase margin (loops) | at least 60 deg | 64.4 | 62.9 | 62.3 | 67.5 |
 | NMOS booster phase margin (loops) | at least 45 deg | 89.7 | 89.5 | 90.1 | 90.3 |
-| PMOS booster phase margin (loops) | at least 45 deg | 88.9 | 89.6 | 89.1 | 92.3 |
-| NMOS-side FVF phase margin (loops) | at least 45 deg | 87.9 | 92.4 | 91.4 | 104.6 |
-| PMOS-side FVF phase margin (loops) | at least 45 deg | 111.0 | 119.2 | 142.8 | 112.7 |
-| Shaper loop phase margin (loops) | at least 60 deg | 87.8 | 86.8 | 91.4 | 87.5 |
-| Baseline follower phase margin (loops) | at least 60 deg | 95.0 | 94.6 | 95.5 | 95.7 |
-| Baseline replica loop phase margin (loops) | at least 45 deg | 72.2 | 72.5 | 73.3 | 70.6 |
-| M5R reference loop phase margin (loops) | at least 45 deg | 107.8 | 109.7 | 108.9 | 106.3 |
-| Baseline mirror reference loop phase margin (loops) | at least 45 deg | 78.6 | 82.4 | 79.5 | 77.3 |
-| Start-up, csa_out and out within 1 mV (startup) | at most 500 us | 193 | 235 | 227 | 136 |
-| Model against transistors at 50 fC (model) | at most 3 % | 1.23 | 0.79 | 0.91 | 1.56 |
-| Model charge gain at 50 fC (model) | 0.85 to 1.15 mV/fC | 0.990 | | | |
+| PMOS booster phase margin (loops) | at least 45 deg | 88.2 | 88.5 | 87.3 | 87.8 |
+| NMOS-side FVF phase margin (loops) | at least 45 deg | 60.0 | 66.1 | 70.8 | 62.9 |
+| PMOS-side FVF phase margin (loops) | at least 45 deg | 111.2 | 120.1 | 142.3 | 112.7 |
+| Shaper loop phase margin (loops) | at least 60 deg | 81.6 | 74.7 | 81.6 | 86.3 |
+| Baseline follower phase margin (loops) | at least 60 deg | 95.6 | 95.7 | 96.2 | 96.1 |
+| Baseline replica loop phase margin (loops) | at least 45 deg | 74.2 | 72.6 | 72.3 | 75.1 |
+| M5R reference loop phase margin (loops) | at least 45 deg | 102.4 | 104.3 | 104.3 | 101.2 |
+| Baseline mirror reference loop phase margin (loops) | at least 45 deg | 78.6 | 82.4 | 79.6 | 77.2 |
+| Start-up, csa_out and out within 1 mV (startup) | at most 500 us | 188 | 237 | 213 | 131 |
+| Model against transistors at 50 fC (model) | at most 3 % | 1.30 | 0.78 | 0.99 | 1.23 |
+| Model charge gain at 50 fC (model) | 0.85 to 1.15 mV/fC | 0.991 | | | |
 
 The peaking time is printed for each pulse from 1 to 100 fC, so each cell
 gives the range. The mismatch runs (30 fixed-seed samples at typical) give
-at most 0.22 % undershoot and 0.16 % tail after 100 fC, and 0.73 %
-undershoot after 2 fC. The stretch rows give an ENC of 471 e- at typical
-against 400 (missed) and an INL of 0.10 % up to 150 fC at typical against
-0.5 % (met). A Rpz of seven Mf copies moves the undershoot after 2 fC by
-about 0.3 % of the peak (`doc/crossings.rst`), so that row watches the
-pole-zero match.
+at most 0.22 % undershoot and 0.16 % tail after 100 fC, and 0.83 %
+undershoot after 2 fC. The stretch rows give an ENC of 482.6 e- at typical
+against 400 (missed) and an INL of 0.088 % up to 150 fC at typical against
+0.5 % (met). Up to 150 fC the INL is 1.13 % at slow, where no row holds it,
+because csa_out rests higher with M1 under its cascode and has less room
+under the fold node. A Rpz of seven Mf copies moves the undershoot after
+2 fC by about 0.3 % of the peak (`doc/crossings.rst`), so that row watches
+the pole-zero match.
+
+One channel holds 5,190 um2 of cap_cmim (Cf and Ccomp 589 um2 in csa, C0
+2,664 in pz, Csh 1,804 in the shaper and Ctest 132 in the channel top).
+The kit's layout rules recommend at most 174,800 um2 of MIM on a whole chip
+(MIM.gR), so 33 channels fit on a chip, where the first release's
+72,720 um2 let only 2 fit. The filters are MOS capacitors, and the shaper's
+band limit at out is about 24 pF of thin-oxide MOS capacitance, two devices
+of 48 pF in series on a gate line held near vdd.
+
+The channel rejects its supply by at least 31.95 dB from 1 kHz to 20 MHz at
+every corner, least at slow_hot, and a 10 mV supply step with a 1 ns edge
+moves out - bl by at most 0.19 mV, about 0.2 fC. The datasheet gives the
+rejection over frequency at every corner and the share of each block and
+device in the noise (`make noise` prints it for one corner).
 
 The charge of every test pulse is the source's step times Ctest as
 simulated at that corner, measured by its admittance into the virtual ground
 at 1 kHz, so the gain, INL and ENC follow the capacitor corner. The ENC is
 taken on out - bl, because the next stage uses bl as the reference of out.
 The runs at the crossings of the specification's ranges (`make crossings`,
-on the schematic) are recorded in `doc/crossings.rst`. At one of them (ss
-transistors with low-resistance passives at 1.08 V and 85 C) the least
-margin of M1 to M5 is 15.8 mV (M2) against 20 mV; `signoff/pending` lists
-it, and `doc/attempts/crossing_op_margin.rst` records the attempts.
+on the schematic) are recorded in `doc/crossings.rst`, and
+`doc/attempts/crossing_op_margin.rst` records the three attempts that
+brought M2 over 20 mV with ss transistors and low-resistance passives.
 Figures that are not yet met or not yet built stand in `signoff/pending`.
 
 ## Operating point
@@ -173,56 +192,64 @@ drain, gate, source and bulk, so it finds the renumbered fingers of the
 extracted core, and it takes the least margin where several fingers or
 slices match. It fails when a listed device matches nothing and when the
 channel does not rest in a working state. The row `csa_op_margin` holds the
-least margin of M1 to M5 at 20 mV or more at every corner.
+least margin of M1 to M5 and M1C at 20 mV or more at every corner.
 
 The figures below come from the op bench with the extracted core in the
 schematic channel, at the four corners of the locked limits; the least
-margin of M1 to M5 is 71.9, 88.9, 53.2 and 26.5 mV at typical, slow,
+margin of M1 to M5 and M1C is 66.2, 95.0, 60.6 and 41.9 mV at typical, slow,
 slow_hot and fast (`signoff run signoff/sarpik.toml`).
 
 | Device | Role | typical | slow | slow_hot | fast |
 |---|---|---|---|---|---|
-| M1 | input | 843 | 756 | 710 | 864 |
-| M2 | folding source, least of 11 slices | 72 | 89 | 53 | 131 |
-| M3 | PMOS cascode | 398 | 205 | 226 | 518 |
-| M4 | NMOS cascode | 113 | 199 | 108 | 26 |
-| M5 | output sink | 95 | 160 | 89 | 42 |
-| MBN | PMOS-side booster | 58 | 69 | 61 | 47 |
-| MBP | NMOS-side booster | 171 | 141 | 157 | 187 |
-| MLBP, MLBPC | booster load and its cascode | 61, 156 | 84, 321 | 56, 134 | 29, 20 |
+| M1, M1C | input and its cascode | 140, 558 | 160, 461 | 139, 403 | 119, 663 |
+| M2 | folding source, least of 11 slices | 66 | 95 | 61 | 45 |
+| M3 | PMOS cascode | 363 | 170 | 183 | 559 |
+| M4 | NMOS cascode | 153 | 227 | 144 | 72 |
+| M5 | output sink | 96 | 160 | 89 | 42 |
+| MBN | PMOS-side booster | 58 | 68 | 60 | 55 |
+| MFN, MLS, MSK | NMOS-side FVF input, level shift and its sink | 230, 263, 213 | 331, 90, 318 | 244, 69, 226 | 123, 426, 117 |
+| MBP | NMOS-side booster | 173 | 142 | 159 | 190 |
+| MLBP, MLBPC | booster load and its cascode | 61, 154 | 84, 320 | 56, 132 | 29, 18 |
 | M2R, M5R | mirror references | 62, 80 | 97, 99 | 57, 79 | 30, 53 |
 | MPC, MNC | level shifts of M2R and M5R (csa_ref) | 114, 176 | 197, 288 | 94, 167 | 25, 72 |
-| MNB, MNBC | sink of the cascode gate cgp (csa_ref) | 60, 225 | 69, 58 | 47, 41 | 43, 414 |
-| MN0 | NMOS mirror reference (baseline) | 54 | 85 | 52 | 22 |
-| MN1, MN1C | Vx copy sink and its cascode (baseline) | 58, 250 | 81, 68 | 51, 58 | 35, 449 |
-| MN3, MN3C | 10 uA share and its cascode (baseline) | 55, 147 | 87, 276 | 54, 137 | 23, 27 |
+| MNB, MNBC | sink of the cascode gate cgp (csa_ref) | 60, 225 | 69, 58 | 47, 41 | 43, 415 |
+| MRV | vc1 reference current (csa_ref) | 272 | 81 | 90 | 476 |
+| MR, MRC | M1 finger replica and its cascode (baseline) | 140, 569 | 161, 465 | 142, 411 | 117, 687 |
+| MN0 | NMOS mirror reference (baseline) | 54 | 85 | 52 | 21 |
+| MN3, MN3C | 10 uA share and its cascode (baseline) | 57, 188 | 87, 304 | 55, 173 | 24, 77 |
 | MPREF, MPCR | source reference and its cascode (baseline) | 60, 111 | 99, 191 | 59, 87 | 26, 26 |
 | MN2, MN2C | ib_csa_p sink and its cascode (bias) | 136, 296 | 219, 75 | 114, 121 | 57, 527 |
 
 `make op` prints the rest. The devices below stay short of 20 mV at some
 corner and were left so, because holding them would cost more than their
 saturation is worth. Margins are in mV, from the same run. The measured
-effects in the last column were taken before Vy was made from a diode, and
-were not taken again.
+effects of the PMOS-side FVF and the shaper's sink were taken before Vy was
+made from a diode, and were not taken again.
 
 | Device | typical | slow | slow_hot | fast | Measured effect |
 |---|---|---|---|---|---|
-| MFN (FVF input, NMOS side) | 75 | 396 | 269 | -210 | FVF loop gain 26.3 dB at fast against 40.6 dB at typical, fold 109 mV below Vx at fast |
-| MFBN (FVF shunt, NMOS side) | 101 | -74 | -62 | 207 | FVF loop gain 30.6 and 32.4 dB at slow and slow_hot, fold within 9 mV of Vx there |
-| MFP (FVF input, PMOS side) | 290 | 579 | 532 | -3 | src4 21 mV above Vy at fast |
-| MLFP (FVF feed, PMOS side) | 224 | 78 | -24 | 376 | with MFBP below, src4 33 mV under Vy at slow_hot |
+| MFBN (FVF shunt, NMOS side) | 137 | -32 | -54 | 308 | its Vds is xn, about 0.1 V at slow; fold within 3 mV of vxf there |
+| MFP (FVF input, PMOS side) | 290 | 579 | 532 | -4 | src4 21 mV above Vy at fast |
+| MLFP (FVF feed, PMOS side) | 224 | 78 | -24 | 377 | with MFBP below, src4 33 mV under Vy at slow_hot |
 | MFBP (FVF shunt, PMOS side) | 22 | -122 | -178 | 165 | FVF loop gain 11.5 dB at slow_hot against 17.6 dB at typical |
-| M7, M8 (shaper output sink) | -50, -49 | -40, -40 | -64, -63 | -58, -56 | shaper loop gain 42.6 dB at fast, pzo within 0.5 mV of bl |
-| M7C (shaper sink diode cascode) | 76 | 210 | 58 | -48 | its Vds and M7's add up to Vgs(M7), 0.17 V at fast |
+| MLBPC (booster load cascode) | 154 | 320 | 132 | 18 | 2 mV short at fast only |
+| MIN, MIP (shaper input pair) | 11, 10 | 9, 9 | -29, -30 | 14, 13 | under their cascodes MINC and MIPC; shaper loop phase margin 81.6 deg at slow_hot |
+| MINC, MIPC (their cascodes) | 169, 168 | 57, 57 | 2, 1 | 306, 305 | headroom between ga and tail at slow_hot |
+| MLAC, MLBC (load cascodes) | 103, 105 | 239, 240 | 109, 111 | -27, -25 | wider loads at W/L 80 leave them less Vsg at fast |
+| M7, M8 (shaper output sink) | -50, -48 | -40, -39 | -65, -63 | -58, -54 | shaper loop gain 42.6 dB at fast, pzo within 0.5 mV of bl |
+| M7C (shaper sink diode cascode) | 76 | 210 | 58 | -49 | its Vds and M7's add up to Vgs(M7), 0.17 V at fast |
 
-The FVF devices cannot all be saturated over the supply range, because the
-FVF node follows vdd through its reference while the shunt device's gate is
-set from ground (see `doc/failures.rst`). The boosters absorb the offsets
-that they leave, and M5 keeps 89 mV at slow_hot and M4 26.5 mV at fast. Holding the
-shaper's sink out of triode at rest (MNC of 3 um, so Vcn rises) raises the
-shaper loop gain at fast from 42.6 to 49.0 dB, but doubles the INL at fast
-(0.06 to 0.13 % up to 100 fC, 0.18 to 0.49 % up to 150 fC) and still leaves
-M7C 120 mV in triode, so the sink keeps its low Vds.
+The PMOS-side FVF devices cannot all be saturated over the supply range,
+because the FVF node follows vdd through its reference while the shunt
+device's gate is set from ground (see `doc/failures.rst`). The NMOS-side
+FVF is folded: MLS holds its node fa one Vsg above xn and drives the shunt
+gate fg, with MSK as its sink and MST freeing it at power-up, so MFN stays
+saturated at every corner and the fold node follows vxf. The boosters
+absorb the offsets that the others leave, and M5 keeps 89 mV at slow_hot
+and M4 72 mV at fast. Holding the shaper's sink out of triode at rest (MNC
+of 3 um, so Vcn rises) raises the shaper loop gain at fast from 42.6 to
+49.0 dB, but doubled the INL at fast and still left M7C 120 mV in triode,
+so the sink keeps its low Vds.
 
 In csa_ref, MNC is a diode from ibn to na, so it no longer shares Vgs(M5R)
 with M5R. ngr hangs 0.2 V under ibn on RNC, whose 1.2 uA MPS returns to
