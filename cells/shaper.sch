@@ -167,7 +167,7 @@ C {lab_pin.sym} 3620 1170 0 1 {name=l115 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3620 1230 0 1 {name=l116 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3580 1200 0 0 {name=l117 sig_type=std_logic lab=vr}
 C {lab_pin.sym} 3620 1200 0 1 {name=l118 sig_type=std_logic lab=vss}
-T {about 20 pF on vr, inverted by vr near vdd: with RQ a pole near 800 kHz, so vdd reaches vq and through MCA out about 10 dB less in the shaping band} 3690 1240 0 0 0.25 0.25 {}
+T {about 20 pF on vr, inverted by vr near vdd: with RQ a pole near 800 kHz, so vdd reaches vq and through MCA out about 10 dB less in the shaping band. With its gate current vr sits 26 mV under vdd at typical and 101 mV at fast, and vq 43 and 168 mV} 3690 1240 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cpara.sym} 4000 0 0 0 {name=CW1 model=cparasitic C=15f spiceprefix=X}
 C {lab_pin.sym} 4000 -30 0 0 {name=l91 sig_type=std_logic lab=vg}
 C {lab_pin.sym} 4000 30 0 0 {name=l92 sig_type=std_logic lab=vss}
