@@ -30,9 +30,10 @@ benches at every corner.
        the 1 pF load that is 460 to 630 e- on its own, and the total misses
        600 e-.
      - serious
-     - Cout at out band-limits the OTA's noise. It is 24 pF of cap_cmim in
-       four plates, and the shaper's OTA devices give about 25 uV (160 e-)
-       at typical.
+     - Cout at out band-limits the OTA's noise. It was 24 pF of cap_cmim
+       in four plates, and is now about 24 pF of MOS capacitance (MCA and
+       MCB in series, case 29), because a pole inside the OTA does not
+       reach the noise of the output devices.
      - ``enc`` bench, row ``enc``, integrating to 5 GHz, well past 10 times
        the OTA's unity-gain frequency
    * - 2
