@@ -164,6 +164,15 @@ proc datasheet::fields_pulses {data figures} {
     datasheet::field sweep_span [datasheet::span \
         [lmap row [dict get $data records typical sweep] {dict get $row charge_fc}] %g]
     datasheet::field sweep_inl [datasheet::number [datasheet::most $sweepInl] %.3f]
+    set sweepInl100 {}
+    foreach corner $recordCorners {
+        foreach row [dict get $data records $corner sweep] {
+            if {[dict get $row charge_fc] <= 100.0} {
+                lappend sweepInl100 [expr {abs([dict get $row inl_pct])}]
+            }
+        }
+    }
+    datasheet::field sweep_inl100 [datasheet::number [datasheet::most $sweepInl100] %.3f]
     datasheet::field record_corners [join $recordCorners " and "]
     datasheet::field inl_figure [rst::capture {
         rst::figure [dict get $figures inl] "INL against charge at [join $recordCorners { and }].\
