@@ -296,10 +296,11 @@ The records in ``doc/model_check/`` come from a ``make model-check`` run on
 the channel of the second phase (M1 under its cascode, the folded NMOS-side
 FVF, the MOS filter capacitors and the cascoded shaper input). That run
 gives a model INL of at most 0.045 % up to 100 fC at typical and 0.478 % at
-slow, against 0.031 and 0.045 % for the transistors, and up to 150 fC
-0.127 % at typical but 30.75 % at slow, where the transistors give 0.33 and
-1.13 %: the fitted ceiling of csa_out compresses far too early at slow, now
-that csa_out rests higher. Under pile-up at 60 kHz at typical the model's
+slow, against 0.031 and 0.045 % for the transistors. At 150 fC, against
+the line through 1 to 100 fC, the model lies 0.127 % off at typical but
+30.75 % at slow, where the transistors lie 0.33 and 4.15 % off: the fitted
+ceiling of csa_out compresses far too early at slow, now that csa_out rests
+higher. Under pile-up at 60 kHz at typical the model's
 mean peak is 12.7 mV against the transistors' 27.8 mV. The figures in the
 rest of this section and in the parameter table above come from the run
 before the second phase and were not taken again; the datasheet quotes the
