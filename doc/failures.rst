@@ -513,6 +513,19 @@ bl 1.7 to 4.3 mV below the CSA's input
 Benches
 -------
 
+Held-input check too tight at slow
+   The first operating-point check of the model bench's held-input deck
+   asked csa_out to come back within 50 mV of its closed-loop rest, and the
+   sign-off run stopped there at slow with csa_out 142 mV high. The
+   operating point holds in only to about 60 uV, and the open-loop gain
+   turns that into up to 0.15 V at csa_out. The check now asks for bl at
+   rest and csa_out within a full-scale swing (0.2 V) of its rest.
+
+CI's CPU time read as zero
+   The first CPU-time line of ``.ci/run`` ran ``times`` in a pipeline, whose
+   subshell has no children, and printed 0.0 CPU-minutes. ``times`` now
+   writes to a file in the running shell.
+
 Stale figures from side-by-side sims
    Two ``signoff sim`` runs of ``signoff/sarpik.toml`` started side by side
    without their own ``--out`` folders (op beside csa_gain) printed the
