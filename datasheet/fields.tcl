@@ -108,7 +108,7 @@ proc datasheet::fields_characteristics {data figures} {
         "csa_out back within [datasheet::number $band %g] mV after ten times full scale" \
         [datasheet::by_corner [datasheet::over $data overload csa_out_recovery_us]] %.0f us none \
         $core "make datasheet"]
-    lappend rows [datasheet::characteristic "Largest mean input current that Mf carries" \
+    lappend rows [datasheet::characteristic "Saturation current of Mf, an upper bound on the mean input current" \
         [datasheet::by_corner [datasheet::over $data model mf_isat_na]] %.2f nA none model \
         "$signoffRun (model)"]
     lappend rows [datasheet::characteristic [datasheet::about model_gain_typical] \
@@ -345,7 +345,6 @@ proc datasheet::fields_input_current {data figures} {
     set currents [datasheet::over $data model mf_isat_na]
     datasheet::field mf_current_span [datasheet::span $currents %.2f]
     datasheet::field mf_weakest [lindex $cornerNames [lsearch -exact $currents [datasheet::least $currents]]]
-    datasheet::field khz_per_na [datasheet::number [expr {1e-9 / ($full * 1e-15) / 1e3}] %.0f]
     set rows {}
     foreach corner $cornerNames current $currents {
         lappend rows [list $corner [datasheet::number $current %.2f] \
@@ -353,7 +352,7 @@ proc datasheet::fields_input_current {data figures} {
             [datasheet::number [expr {$current * 1e-9 / ($full * 1e-16) / 1e3}] %.0f]]
     }
     datasheet::field input_current_table [rst::capture {
-        rst::table "Largest mean input current and rate without leakage, model" \
+        rst::table "Saturation current of Mf and the rate that reaches it, without leakage, model" \
             [list Corner "Mf current (nA)" "Rate at [format %.0f $full] fC (kHz)" \
                 "Rate at [format %g [expr {$full / 10}]] fC (kHz)"] $rows}]
 

@@ -12,8 +12,8 @@ plan (Design review of the Sarpik plan, section "Review of the second
 phase"), where its case 20 is case 29 here; its cases 21 to 25 concern the
 drawn channel and the converter and are taken up when those are built.
 Every case below names the bench and row of ``signoff/sarpik.toml``, or
-the ``make datasheet`` bench, that covers it, and CI runs each of those
-benches at every corner.
+the ``make datasheet`` bench, that covers it, or says that none does, and
+CI runs each of those benches at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -427,3 +427,9 @@ benches at every corner.
      - ``.ci/run`` prints its wall time and the CPU-minutes of user time
        of every process it waited for.
      - ``.ci/run``
+   * - 39
+     - The datasheet let the mean input current reach Mf's saturation
+       current, but 2 nA of leakage at slow gives 4.19 % INL at 100 fC.
+     - moderate
+     - The datasheet calls that current an upper bound.
+     - None; no bench applies leakage.

@@ -688,3 +688,23 @@ Supply reaching out in the shaper band
    out - bl follows vdd at -9 to -11 dB near 2 MHz at three corners,
    because the fold node follows vxf and M1's output conductance turns
    that into current. Not fixed; design review case 26.
+
+Documents
+---------
+
+Mean input current up to Mf's saturation current
+   The datasheet said that rate times charge plus leakage need only stay
+   below Mf's saturation current (2.17 nA at slow, model). A run outside
+   the project's benches (extracted core in the schematic channel, slow,
+   a DC current drawn from in, single charges of 1 to 100 fC) gave a peak
+   INL of 0.048 % with no leakage, 0.175 % at 1.5 nA and 4.19 % at 2 nA,
+   where csa_out rests at 0.717 V against 0.581 V and 100 fC peaks at
+   80.3 mV against 91.4 mV. Mf's current law saturates, so csa_out's rest
+   climbs steeply just below that current. The datasheet now calls it an
+   upper bound and says what 2 nA does at slow.
+
+Test step of no stated sign
+   The port tables said that cal "steps up to 0.75 V". Charge through
+   Ctest takes the step's sign, so a rising step injects holes and out
+   rises from bl. They now say that a falling step injects electrons, as
+   the benches apply it.

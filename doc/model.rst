@@ -260,9 +260,10 @@ time average from the first arrival to the last. These runs use
 ``reltol=1e-4`` the peaks read about 1 % high.
 
 While in stays at rest, Mf empties Cf at no more than isat, so the mean
-input current must stay below it. With 100 fC pulses that limit is
-27.24 kHz at typical and 22.12 kHz at slow (isat of the model bench runs
-above).
+input current must stay well below it (datasheet "Sarpik charge-readout
+channel", section "Mean input current"). With 100 fC pulses it is
+reached at 27.24 kHz at typical and 22.12 kHz at slow (isat of the model
+bench runs above), an upper bound on the rate.
 
 Records
 ~~~~~~~

@@ -56,7 +56,7 @@ can hold many channels under the kit's recommended MIM total.
 | vdd | supply | 1.08 to 1.32 V |
 | vss | ground | 0 V and substrate |
 | in | input | strip electrode, DC-coupled, electrons flow in |
-| cal | input | test charge through the on-chip 200 fF Ctest, steps up to 0.75 V |
+| cal | input | test charge through the on-chip 200 fF Ctest, a falling step of up to 0.75 V injects electrons |
 | ibias | input | 10 uA reference current, drawn into the channel |
 | out | output | shaped pulse, falls from bl by about 1 mV/fC, load 1 pF |
 | bl | output | baseline voltage, the reference of out for the next stage |
