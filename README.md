@@ -395,8 +395,8 @@ LVS in `signoff/csa.toml`.
 CI installs make, patch, tcl, tcllib and gnuplot-nox from Debian, prints its
 wall time and the CPU-minutes of user time of the whole run, and builds
 `make enc` on its clean clone before `make check`, so that a target that
-misses a prerequisite fails CI. On a clean clone of this tree on 8 cores
-it took 22 min 44 s and 132.1 CPU-minutes, against a budget of 30 minutes
+misses a prerequisite fails CI. On a clean clone of commit 941ccdd on 8
+cores it took 26 min 28 s and 160.2 CPU-minutes, against a budget of 30 minutes
 and 200 CPU-minutes, so that it also lands on a 2-core machine within its
 2-hour limit. xschem,
 ngspice, OpenVAF, Magic, KLayout with its Python, signoff and the IHP
